@@ -1,0 +1,20 @@
+* SUPPLY AND TANK
+Vdd vdd 0 {vdd}
+XDUT vdd 0 en vctrl b2 b1 b0 test lp ln outp outn div jacl_vco
+XCOIL lp ln jacl_coil
+
+* NEXT STAGES
+* synthesizer divider inputs and the counter's first flop
+Cop outp 0 50f
+Con outn 0 50f
+Cdiv div 0 5f
+
+* PIN DRIVERS
+Ren en_drive en 1k
+Rtest test_drive test 1k
+Rb2 b2_drive b2 1k
+Rb1 b1_drive b1 1k
+Rb0 b0_drive b0 1k
+* loop filter output: 1 kohm behind 2 pF of local decoupling
+Rctrl vctrl_drive vctrl 1k
+Cctrl vctrl 0 2p

@@ -1,0 +1,45 @@
+JACL normal mode at band code 4 and 0.9 V control
+.include circuit/jacl_vco.spice
+.include circuit/jacl_coil.spice
+.include benches/fixture.spice
+.include benches/kick.spice
+
+Ven en_drive 0 {vdd}
+Vtest test_drive 0 0
+Vb2 b2_drive 0 {vdd}
+Vb1 b1_drive 0 0
+Vb0 b0_drive 0 0
+Vctrl vctrl_drive 0 0.9
+
+.save v(lp) v(ln) v(outp) v(outn) i(vdd) v(vctrl) v(xdut.xcore.tail)
++ v(xdut.xvar.gp1) v(xdut.xvar.gn1) v(xdut.xvar.gp2) v(xdut.xvar.gn2) v(xdut.xvar.gp3) v(xdut.xvar.gn3)
++ v(xdut.xbank.bd2) v(xdut.xbank.xu2a.sp) v(xdut.xbank.xu2a.sn)
++ v(xdut.xbank.bd0) v(xdut.xbank.xu0.sp) v(xdut.xbank.xu0.sn)
+.tran 5p 150n
+
+.control
+run
+let tank = v(lp) - v(ln)
+let output = v(outp) - v(outn)
+let supply = i(vdd)
+let tail = v(xdut.xcore.tail)
+wrdata normal.txt tank output supply tail
+
+* OXIDE STRESS
+* varactor gate to well, bank switch gate to its nodes (on and off units), core gate to drain and source
+let varactor = vecmax(abs(v(xdut.xvar.gp1) - v(vctrl)))
+let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gn1) - v(vctrl))))
+let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gp2) - v(vctrl))))
+let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gn2) - v(vctrl))))
+let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gp3) - v(vctrl))))
+let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gn3) - v(vctrl))))
+let bank = vecmax(abs(v(xdut.xbank.bd2) - v(xdut.xbank.xu2a.sp)))
+let bank = max(bank, vecmax(abs(v(xdut.xbank.bd2) - v(xdut.xbank.xu2a.sn))))
+let bank = max(bank, vecmax(abs(v(xdut.xbank.bd0) - v(xdut.xbank.xu0.sp))))
+let bank = max(bank, vecmax(abs(v(xdut.xbank.bd0) - v(xdut.xbank.xu0.sn))))
+let core = vecmax(abs(tank))
+let core = max(core, vecmax(abs(v(lp) - tail)))
+let core = max(core, vecmax(abs(v(ln) - tail)))
+echo "oxide $&varactor $&bank $&core" > oxide.txt
+.endc
+.end

@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from jacl import measure, provenance
+
+START, STOP = 110e-9, 150e-9   # after five gate time constants
+
+
+def main():
+    corner = provenance.check_run()
+    vdd = float(corner["vdd"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    time, wave = measure.read_columns(folder / "normal.txt", ["tank", "output", "supply", "tail"])
+    frequency = measure.settled_frequency(time, wave["tank"], START, STOP)
+    power = -measure.average(time, wave["supply"], START, STOP) * vdd
+    oxide = read_oxide(folder / "oxide.txt")
+
+    figures = {
+        "fosc_ghz": frequency / 1e9,
+        "power_mw": power * 1e3,
+        "buffer_vpp_mv": measure.peak_to_peak(time, wave["output"], START, STOP) * 1e3,
+        "tank_vpp_mv": measure.peak_to_peak(time, wave["tank"], START, STOP) * 1e3,
+        "tail_vds_mv": (vdd - measure.average(time, wave["tail"], START, STOP)) * 1e3,
+        "oxide_max_v": max(oxide),
+    }
+    for name, value in figures.items():
+        print(measure.format_figure(name, value))
+
+
+def read_oxide(path):
+    words = path.read_text().split() if path.exists() else []
+    if len(words) != 4 or words[0] != "oxide":
+        raise measure.MeasureError(f"{path}: no oxide figures")
+    return [float(word) for word in words[1:]]
+
+
+if __name__ == "__main__":
+    main()

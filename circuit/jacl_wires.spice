@@ -1,0 +1,8 @@
+* Estimated wire load of the blocks that are not drawn yet
+.subckt jacl_wires TP TN OUTP OUTN VSS
+* ideal C because these stand for routing, not for a drawn capacitor
+CTP TP VSS 120f
+CTN TN VSS 120f
+COP OUTP VSS 10f
+CON OUTN VSS 10f
+.ends jacl_wires

@@ -1,0 +1,107 @@
+"""Checks that a bench ran at its corner on the transistor netlists of every block."""
+import os
+import re
+from pathlib import Path
+
+LEAF_CELLS = ("jacl_bias", "jacl_core", "jacl_varactor", "jacl_ladder", "jacl_bank",
+              "jacl_buffer", "jacl_prescaler", "jacl_coil")
+IDEAL_ALLOWED = {"jacl_coil"}      # the PDK has no inductor model
+IDEAL_ELEMENTS = "RCLVIEFGHBKSWAT"
+
+
+class ProvenanceError(RuntimeError):
+    pass
+
+
+def corner_from_environment(environ=os.environ):
+    names = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not environ.get(name)]
+    if missing:
+        raise ProvenanceError(f"not run by signoff at a corner: {', '.join(missing)} unset")
+    return {name[8:].lower(): environ[name] for name in names}
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = "" if raw.lstrip().startswith("*") else re.split(r"\s\$|;", raw)[0].rstrip()
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    bodies, name = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower()
+            bodies[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None:
+            bodies[name].append(words)
+    return bodies
+
+
+def check_cells(text, cells=LEAF_CELLS):
+    """Every leaf is defined, and holds only kit devices or our own subcircuits."""
+    bodies = subcircuits(text)
+    for cell in cells:
+        if cell not in bodies:
+            raise ProvenanceError(f"cell {cell} is not in the netlist")
+        if not bodies[cell]:
+            raise ProvenanceError(f"cell {cell} is empty")
+    for name, body in bodies.items():
+        if name in IDEAL_ALLOWED:
+            continue
+        devices = 0
+        for words in body:
+            element = words[0][0].upper()
+            if element in IDEAL_ELEMENTS:
+                raise ProvenanceError(f"{name} holds an ideal element: {' '.join(words)[:80]}")
+            if element == "M":
+                raise ProvenanceError(f"{name} uses a bare MOS model line: {' '.join(words)[:80]}")
+            if element != "X":
+                continue
+            target = next((w for w in reversed(words) if "=" not in w), "").lower()
+            if not (target.startswith("sky130_fd_pr__") or target in bodies):
+                raise ProvenanceError(f"{name} calls unknown subcircuit {target}")
+            if target in bodies and any(w.lower().startswith("m=") for w in words):
+                raise ProvenanceError(f"{name} puts m= on our own subcircuit {target}")
+            devices += 1
+        if devices == 0:
+            raise ProvenanceError(f"{name} has no devices")
+    return sorted(bodies)
+
+
+def check_deck_corner(text, corner):
+    process = corner["process"]
+    if not re.search(rf"corners/{re.escape(process)}\.spice", text):
+        raise ProvenanceError(f"the deck does not load the {process} corner")
+    temps = re.findall(r"^\s*\.temp\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not temps or float(temps[-1]) != float(corner["temp"]):
+        raise ProvenanceError(f"the deck temperature {temps} is not {corner['temp']} C")
+
+
+def check_run(directory=None, environ=os.environ, deck="run.sp"):
+    """Raise unless the run in directory is at its corner, on every block's transistors."""
+    directory = Path(directory or environ.get("SIGNOFF_DIR", ""))
+    corner = corner_from_environment(environ)
+    header = directory / deck
+    if not header.exists():
+        header = Path(environ.get("SIGNOFF_HEADER", ""))
+    netlist = directory / "cells.spice"
+    if not netlist.exists():
+        netlist = Path(environ.get("SIGNOFF_NETLIST", ""))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ProvenanceError(f"{path} is missing")
+    check_deck_corner(header.read_text(), corner)
+    check_cells(netlist.read_text())
+    return corner
