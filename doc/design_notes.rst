@@ -1,0 +1,77 @@
+Design notes
+============
+
+Each entry is a failure met while building the first schematic, with its cause and the fix.
+Figures are from the schematic at tt unless a corner is named.
+
+Ladder top left open
+--------------------
+
+The first ladder had the reference current on one port and the top tap on another, so VB3
+floated at -0.1 V in the first whole-circuit run. The ladder now takes the reference current
+on VB3 itself.
+
+Frequency crept for hundreds of nanoseconds after start
+-------------------------------------------------------
+
+With 350 uA into a 4 kohm ladder and 4 pF on each tap, the normal bench still moved by
+0.025 % between 110 and 150 ns. The charge that the tank common-mode step puts on every gate
+(Cc + Cv, up to 4.5 pF a gate) returns through the ladder, whose top tap is fed from a
+current source and so sees the whole 4.5 kohm. The time constant was about 80 ns. The ladder
+now runs at 1.05 mA with 1.5 kohm and no bypass caps, which gives about 28 ns and settles
+within the benches' 0.02 % check.
+
+Varactor Q near 3 in accumulation
+---------------------------------
+
+A small-signal run gave a tank resistance of 160 ohm, against 270 ohm in the budget. The kit's
+pfet_01v8 model places a fixed body network of about 22 ohm in series on every instance,
+whatever its width, so one 330 um device reads Q = 3.8 at 0.2 V gate to well and 2.4 in
+accumulation. Splitting each pair into 20 um units, each with its own well tie as drawn,
+raised Q to about 65 and the small-signal tank resistance to 239 ohm. The unit netlist is
+typed out by tools/make_varactor.py.
+
+Code 4 fell out of the band after the Q fix
+-------------------------------------------
+
+The lossy varactors had hidden part of their capacitance, so code 4 dropped from 2.456 to
+2.352 GHz once the units were split. The pairs were resized for flat Kvco and the centring
+cap was cut from 155 to 56 fF.
+
+Top tap needs more than the slow supply allows
+----------------------------------------------
+
+The flattest Kvco at tt needs the top tap near 1.5 V, so the top pair's knee reaches the top
+of the control range. The ILAD source then has 0.3 V of headroom at 1.8 V but none at
+1.62 V, where its current drops by 15 to 24 %. A tap of 1.42 V or less, the most the slow
+supply allows, gave a Kvco ratio of 1.8 in a hand model from the C-V table. This limits
+every slow corner and is listed in signoff/pending.
+
+Reference current follows mobility
+----------------------------------
+
+The constant-gm reference gives 67 uA at ss_cold against 100 uA at tt, so the tail runs at
+about 1.7 mA there. The first reference without cascodes also moved 8.4 % over the supply
+range, which cascodes on both sides brought to 3 % or less, except ILAD at ss_hot.
+
+Bias start-up too slow with cascodes
+------------------------------------
+
+The cascoded core took 60 to 90 ns to start from a kick on one node. The start-up node is now
+precharged while EN is low and kicks all four bias nodes through EN-gated series devices. A
+weak sense device had left the kick half on at ff_cold (ITAIL 14 % high, with a limit cycle),
+which a wider sense device cured.
+
+Restoring inverter stuck low
+----------------------------
+
+The squarer output rests near 1.07 V at tt, above a plain inverter's trip point, so CLK only
+swung from 0 to 0.69 V. The restoring inverter now takes OUT on its nfet gate and has its pfet
+gate coupled onto the IPRE bias, so it trips at the squarer's own operating point.
+
+Buffer rest level at ss_cold
+----------------------------
+
+A 12 um follower with its gate at 0.75 VDD rested at 257 mV at ss_cold, under the 300 mV
+floor. The follower was widened to 24 um and the gate raised to 0.78 VDD, which gives
+345 mV.
