@@ -13,9 +13,9 @@ Vctrl vctrl_drive 0 0.9
 
 .save v(lp) v(ln) v(outp) v(outn) i(vdd) v(vctrl) v(xdut.xcore.tail)
 + v(xdut.xvar.gp1) v(xdut.xvar.gn1) v(xdut.xvar.gp2) v(xdut.xvar.gn2) v(xdut.xvar.gp3) v(xdut.xvar.gn3)
-+ v(xdut.xbank.bd2) v(xdut.xbank.xu2a.sp) v(xdut.xbank.xu2a.sn)
-+ v(xdut.xbank.bd0) v(xdut.xbank.xu0.sp) v(xdut.xbank.xu0.sn)
-.tran 5p 150n
++ v(xdut.xbank.xu2a.gate) v(xdut.xbank.xu2a.sp) v(xdut.xbank.xu2a.sn)
++ v(xdut.xbank.xu0.gate) v(xdut.xbank.xu0.sp) v(xdut.xbank.xu0.sn)
+.tran 5p 230n
 
 .control
 run
@@ -33,10 +33,10 @@ let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gp2) - v(vctrl))))
 let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gn2) - v(vctrl))))
 let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gp3) - v(vctrl))))
 let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gn3) - v(vctrl))))
-let bank = vecmax(abs(v(xdut.xbank.bd2) - v(xdut.xbank.xu2a.sp)))
-let bank = max(bank, vecmax(abs(v(xdut.xbank.bd2) - v(xdut.xbank.xu2a.sn))))
-let bank = max(bank, vecmax(abs(v(xdut.xbank.bd0) - v(xdut.xbank.xu0.sp))))
-let bank = max(bank, vecmax(abs(v(xdut.xbank.bd0) - v(xdut.xbank.xu0.sn))))
+let bank = vecmax(abs(v(xdut.xbank.xu2a.gate) - v(xdut.xbank.xu2a.sp)))
+let bank = max(bank, vecmax(abs(v(xdut.xbank.xu2a.gate) - v(xdut.xbank.xu2a.sn))))
+let bank = max(bank, vecmax(abs(v(xdut.xbank.xu0.gate) - v(xdut.xbank.xu0.sp))))
+let bank = max(bank, vecmax(abs(v(xdut.xbank.xu0.gate) - v(xdut.xbank.xu0.sn))))
 let core = vecmax(abs(tank))
 let core = max(core, vecmax(abs(v(lp) - tail)))
 let core = max(core, vecmax(abs(v(ln) - tail)))

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jacl import measure, provenance
 
-START, STOP = 110e-9, 150e-9   # after five gate time constants
+START, STOP = 190e-9, 230e-9   # five gate time constants at ss_cold (38 ns)
 
 
 def main():

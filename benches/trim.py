@@ -15,8 +15,8 @@ TRIM_CONTROL = 0.9
 CODES = list(range(8))
 CONTROLS = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
 PEAK_CONTROLS = [1.6]            # then VDD, for the tuning peak
-START_WAIT = 140e-9              # five gate time constants after start
-STEP_WAIT = 85e-9                # three after each step
+START_WAIT = 190e-9              # five gate time constants (38 ns at ss_cold) after start
+STEP_WAIT = 115e-9               # three after each step
 MEASURE = 20e-9                  # two halves of at least 20 cycles at 2.2 GHz
 EDGE = 100e-12
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"

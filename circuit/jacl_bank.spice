@@ -2,7 +2,7 @@
 .subckt jacl_bank TP TN B2 B1 B0 VDD VSS
 
 * CENTRING CAP
-XCF TP TN sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XCF TP TN sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * CODE DRIVERS
 XB0 B0 BN0 BD0 VDD VSS jacl_bank_driver
@@ -31,7 +31,10 @@ XP2 BD BN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XCP TP SP sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 XCN TN SN sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 * 40 um keeps the on-state Q near 20 at 2.4 GHz
-XMS SP ON SN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=12.9 ps=12.9
+XMS SP GATE SN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=12.9 ps=12.9
+* The gate is fed through 20 kohm so that it rides on the common-mode ripple that reaches
+* the switch nodes through the MIMs. A gate held hard at VDD saw 2.06 V at ff_cold.
+XRG ON GATE VSS sky130_fd_pr__res_high_po w=0.35 l=20
 * off nodes sit at VDD/2 so that no junction forward biases and no oxide sees more than VDD
 XRPU SP OFF VSS sky130_fd_pr__res_high_po w=0.35 l=42
 XRPD SP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=42

@@ -14,7 +14,7 @@ XMP1 TP TN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=32 ad=46.4 as=4
 XMP2 TN TP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=32 ad=46.4 as=46.4 pd=29.9 ps=29.9
 
 * NMOS PAIR
-* 10 uA/um at balance gives gm/ID about 12 at tt and 15 at ss_cold
-XMN1 TP TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.3 nf=24 ad=17.4 as=17.4 pd=17.5 ps=17.5
-XMN2 TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.3 nf=24 ad=17.4 as=17.4 pd=17.5 ps=17.5
+* 9 uA/um at balance gives gm/ID about 13 at tt; 140 um holds the loop gain at 2.5 at ss_hot
+XMN1 TP TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=140 l=0.3 nf=28 ad=20.3 as=20.3 pd=18.7 ps=18.7
+XMN2 TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=140 l=0.3 nf=28 ad=20.3 as=20.3 pd=18.7 ps=18.7
 .ends jacl_core

@@ -1,0 +1,107 @@
+# JACL
+
+JACL is a 2.4 GHz LC voltage-controlled oscillator hard macro in SKY130 (sky130A) for the
+synthesizer of an industrial wireless sensor node. Its distinguishing figure is a linear
+tuning gain. Three pfet_01v8 varactor pairs, with source, drain and n-well tied to VCTRL,
+are AC-coupled to the tank and biased at staggered taps of a res_high_po ladder, so that
+their C-V knees add to a nearly constant df/dV over 0.4 to 1.4 V of control. The ladder is
+fed from a supply-independent reference. A 3-bit MIM bank sets the band, a source-follower
+buffer drives the synthesizer's divider, and a test path (squarer, TSPC divide-by-16,
+counter) lets a tester measure the frequency and trim the band code.
+
+```
+   jacl_bias       constant-gm res_high_po reference with start-up, EN: feeds core, ladder, buffer, prescaler
+   jacl_core       PMOS tail, PMOS and NMOS lvt cross-coupled pairs, tail mirror        -> LP, LN
+   jacl_coil       2.7 nH lumped coil, Q = 8, outside the drawn core                   LP -- LN
+   jacl_varactor   three pairs of 20 um pfet_01v8 units, Cc and Rb each side, wells on VCTRL
+   jacl_ladder     res_high_po taps VB1..VB3 on 1.05 mA from jacl_bias
+   jacl_bank       B2..B0, binary switched cap_mim_m3_1, fixed centring cap
+   jacl_buffer     MIM coupling, divider bias, NMOS followers                          -> OUTP, OUTN
+   jacl_prescaler  split-gate squarer, four TSPC divide-by-2 stages, header on TEST   -> DIV
+   jacl_counter    not built yet (SystemVerilog, sky130_fd_sc_hd)
+```
+
+Every block is one file in `circuit/`. `circuit/jacl_vco.spice` is the top and
+`circuit/jacl_wires.spice` holds the estimated wire load of the blocks that are not drawn
+yet. `circuit/jacl_varactor.spice` is typed out by `tools/make_varactor.py`; the other
+circuit files are hand-written.
+
+## Results
+
+All figures below are from the schematic with estimated wire loads, at tt (1.8 V, 27 C),
+made by `signoff sim signoff/jacl.toml BENCH --corner tt` with the bench named in the table.
+None is from an extracted layout yet, and the model is not built. The corners are in
+`signoff/pending` and in the last report of `signoff run`.
+
+| figure | value | limit | bench |
+|---|---|---|---|
+| frequency, code 4, 0.9 V | 2.439 GHz | 2.400 to 2.4835 GHz | normal |
+| power, test mode off | 9.08 mW | at most 16 mW | normal |
+| buffer swing, differential | 1280 mVpp | at least 400 mVpp | normal |
+| trimmed code | 4 | | trim |
+| lowest frequency, 0.4 V | 2.332 GHz | at most 2.400 GHz | trim |
+| highest frequency, 1.4 V | 2.549 GHz | at least 2.4835 GHz | trim |
+| Kvco max over min, 0.2 V steps | 1.33 | at most 1.6 (stretch 1.3) | trim |
+| Kvco, lowest and highest step | 187 and 249 MHz/V | | trim |
+| tuning peak | at or above 1.6 V | at least 1.5 V | trim |
+| band codes 0 to 7 at 0.9 V | 2.576 to 2.348 GHz | | trim |
+| start-up to 90 % amplitude | 54 ns | at most 100 ns (ss_cold) | startup |
+| divide ratio in test mode | 16 | 15.99 to 16.01 | testmode |
+| test mode to exact division | 9.1 ns | at most 500 ns | testmode |
+| bias start-up | 25.6 ns | at most 50 ns | bias |
+| squarer phase margin | 110 deg | at least 60 deg | prescaler |
+| small-signal loop gain | 2.9 | at least 2.5 | core |
+
+## Use
+
+On a fresh machine with the tools below, from the project's root:
+
+    make sim      # typical whole-circuit bench: prints fosc_ghz, buffer_vpp_mv and power_mw
+    make check    # builds the generated files, runs the tests, then signoff run on signoff/jacl.toml
+
+`make check` is the project's test command and the one that CI runs through `.ci/run`. One
+bench at one corner is `make bench BENCH=trim CORNER=ss_cold`.
+
+## Tools
+
+- `signoff`, the project's sign-off command. It runs every bench at every corner of
+  `signoff/jacl.limits.toml` and holds each figure to the specification. Its last line is
+  the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+  failed stands in `signoff/pending`.
+- ngspice 45, with the sky130A PDK under `$PDK_ROOT`.
+- Python 3 with NumPy and pytest (matplotlib only for the plots in `doc/tables`).
+
+## Ports
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply for analog and logic |
+| EN | in | CMOS | enables bias, core, ladder and buffer |
+| VCTRL | in | 0.4 to 1.4 V working | varactor control on n-well junctions only. Frequency rises with VCTRL up to a peak above 1.5 V and falls beyond it, so the synthesizer must clamp VCTRL below the peak, at power-up too |
+| B2 B1 B0 | in | CMOS | band code, 7 is the most capacitance (lowest frequency) |
+| TEST | in | CMOS | test mode: prescaler on |
+| LP, LN | analog | | tank nodes, to the lumped coil |
+| OUTP, OUTN | out | about 1.3 Vpp differential | buffer outputs, 50 fF load each |
+| DIV | out | CMOS | tank frequency over 16 in test mode, low otherwise |
+
+CLK_REF, RST_N, SDO and DONE belong to the counter, which is not built yet.
+
+## Modes
+
+| EN | TEST | state |
+|---|---|---|
+| 0 | x | off: bias, tail, ladder and buffer currents off, prescaler off, DIV low |
+| 1 | 0 | normal: oscillates, buffer drives OUTP and OUTN, prescaler off |
+| 1 | 1 | test: prescaler on, DIV runs at f/16 |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuit/ | one subcircuit a block, and the top |
+| benches/ | ngspice testbenches, their post-processing and the trim command |
+| jacl/ | waveform measurements and the run checks that every bench uses |
+| tests/ | tests of the measurement code (cases we write go in tests/cases/) |
+| tools/ | generators of the sizing tables and the varactor netlist |
+| doc/ | design review, design notes, sizing tables and plots |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
