@@ -22,8 +22,9 @@ rows 14 to 18. The status column says where each one stands in the schematic of 
        about 1.8 at the worst corner.
      - high
      - The ladder is fed from jacl_bias. Its current comes from a constant-gm reference, so
-       the taps rise with temperature (+2.6 mV/K at the top tap) in the same sense as the
-       knee (about +1.6 mV/K in the C-V table). Matching the two is still open.
+       the top tap rises with temperature (+2.2 mV/K in the bias bench) in the same sense as
+       the knee (about +1.5 mV/K in the C-V table). Matching the two, and the fall of the
+       current at ss, are still open.
      - kvco_ratio at every corner; C-V table at -40, 27 and 125 C
    * - 2
      - The tied pfet's C-V is U-shaped. A pair whose flat region is narrower than the control

@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """Type out circuit/jacl_varactor.spice from the pair table below.
 
-The kit's pfet_01v8 model puts a fixed body network of some tens of ohms on every
-instance, so one wide device reads a Q near 3 at 2.4 GHz in accumulation. Each pair
+The kit's pfet_01v8 model puts a fixed body network on every instance, so one wide
+device reads a Q near 3 at 2.4 GHz in accumulation (doc/tables/q_varactor.txt). Each pair
 is therefore an array of small units, each with its own well tie, as it is drawn.
 """
 import sys
 from pathlib import Path
 
-UNIT_W, UNIT_L, UNIT_NF = 20.0, 0.5, 8      # 46 fF at Vgw = 0.2 V, Q about 65
+UNIT_W, UNIT_L, UNIT_NF = 20.0, 0.5, 8      # Q of 54 at 0.25 V gate to well, 38 at 0.5 V
 GATE_RESISTOR_L = 3.32                      # res_high_po w=0.35, 4 kohm
 
 # tap, units per side, coupling cap side (um), reason

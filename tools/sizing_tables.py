@@ -30,6 +30,7 @@ CV_TEMPS = [-40, 27, 125]
 CV_WIDTH = 10.0
 CV_LENGTH = 0.5
 CV_FREQ = 2.442e9
+Q_DEVICES = [(20.0, 8), (330.0, 66)]   # one varactor unit, and one pair side as a single device
 WIDTH = 10.0  # um, two fingers; tables are per um of width
 
 
@@ -83,14 +84,15 @@ wrdata out.txt vgs gm gds cgg current
                             gm[keep] / np.maximum(gds[keep], 1e-12), cgg[keep] / WIDTH])
 
 
-def cv_table(temp):
+def cv_table(temp, width=CV_WIDTH, fingers=2):
+    """Gate to well voltage, capacitance and Q of a tied pfet_01v8 at CV_FREQ."""
     deck = f"""C-V of a tied pfet_01v8 varactor
 .lib {LIBRARY} tt
 .temp {temp}
 .param vg=0
 Vg g 0 dc {{vg}} ac 1
 Vw w 0 dc 0
-XM w g w w sky130_fd_pr__pfet_01v8 w={CV_WIDTH} l={CV_LENGTH} {junctions(CV_WIDTH)}
+XM w g w w sky130_fd_pr__pfet_01v8 w={width} l={CV_LENGTH} {junctions(width, fingers)}
 .control
 let step = 0
 while step < 45
@@ -99,19 +101,21 @@ while step < 45
   reset
   ac lin 1 {CV_FREQ} {CV_FREQ}
   let c = imag(i(vw)) / (2 * 3.14159265358979 * {CV_FREQ})
-  echo "CV $&v $&c"
+  let g = real(i(vw))
+  echo "CV $&v $&c $&g"
   let step = step + 1
 end
 .endc
 .end
 """
     out = run_ngspice(deck)
-    points = [line.split()[1:3] for line in out.splitlines() if line.startswith("CV ")]
+    points = [line.split()[1:4] for line in out.splitlines() if line.startswith("CV ")]
     if len(points) != 45:
         raise RuntimeError(f"C-V run at {temp} C gave {len(points)} points, not 45")
-    table = np.array(points, dtype=float)
-    table[:, 1] = np.abs(table[:, 1])
-    return table
+    table = np.abs(np.array(points, dtype=float))
+    table[:, 0] = np.array(points, dtype=float)[:, 0]
+    quality = 2 * np.pi * CV_FREQ * table[:, 1] / np.maximum(table[:, 2], 1e-18)
+    return np.column_stack([table[:, :2], quality])
 
 
 def parse_rows(out, columns):
@@ -163,6 +167,15 @@ def main():
                 f"tied pfet_01v8 w={CV_WIDTH} l={CV_LENGTH} um at tt, {CV_FREQ / 1e9:g} GHz, "
                 "gate to well voltage against capacitance",
                 ["vgw_v"] + [f"c_f_{t}C" for t in CV_TEMPS], merged)
+
+    # VARACTOR Q
+    # the model's body network is fixed per instance, so Q falls with the width of one device
+    quality = [cv_table(27, width, fingers) for width, fingers in Q_DEVICES]
+    write_table(out / "q_varactor.txt",
+                f"tied pfet_01v8 l={CV_LENGTH} um at tt, 27 C, {CV_FREQ / 1e9:g} GHz, "
+                "Q of one instance against gate to well voltage",
+                ["vgw_v"] + [f"q_w{width:g}_nf{fingers}" for width, fingers in Q_DEVICES],
+                np.column_stack([quality[0][:, 0]] + [q[:, 2] for q in quality]))
 
     if not args.no_plots:
         plot(out, gmid, cv)

@@ -1,0 +1,21 @@
+Continuous integration
+======================
+
+``.ci/run`` installs pytest and NumPy, then runs ``make check``: it types out the generated
+netlist and tables into ``build/gen``, runs the tests in ``tests/``, prints
+``signoff/pending`` and runs ``signoff run signoff/jacl.toml`` whole. The run fails on
+SIGNOFF FAIL. SIGNOFF OPEN, where every failure stands in ``signoff/pending``, passes.
+
+The sign-off run holds 9 trim runs (four corners and five mismatch samples at tt), four each
+of the normal, test-mode, core, bias and prescaler benches, and one start-up run at
+ss_cold. The trim bench is the long pole at about 9 minutes a run.
+
+Wall time on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall time
+   * - ``signoff run signoff/jacl.toml`` in the work tree
+     - 17.6 min (116 CPU minutes)

@@ -28,29 +28,29 @@ circuit files are hand-written.
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads, at tt (1.8 V, 27 C),
-made by `signoff sim signoff/jacl.toml BENCH --corner tt` with the bench named in the table.
-None is from an extracted layout yet, and the model is not built. The corners are in
-`signoff/pending` and in the last report of `signoff run`.
+The figures below are from the schematic with estimated wire loads, made by
+`signoff run signoff/jacl.toml`, at tt (1.8 V, 27 C) unless a corner is named. None is from
+an extracted layout yet, and the model is not built. `doc/datasheet.rst` gives every corner,
+and `signoff/pending` lists what is still missed.
 
 | figure | value | limit | bench |
 |---|---|---|---|
-| frequency, code 4, 0.9 V | 2.439 GHz | 2.400 to 2.4835 GHz | normal |
+| frequency, code 4, 0.9 V | 2.440 GHz | 2.400 to 2.4835 GHz | normal |
 | power, test mode off | 9.08 mW | at most 16 mW | normal |
-| buffer swing, differential | 1280 mVpp | at least 400 mVpp | normal |
+| buffer swing, differential | 1279 mVpp (1069 at ss_cold) | at least 400 mVpp | normal |
 | trimmed code | 4 | | trim |
-| lowest frequency, 0.4 V | 2.332 GHz | at most 2.400 GHz | trim |
+| lowest frequency, 0.4 V | 2.333 GHz | at most 2.400 GHz | trim |
 | highest frequency, 1.4 V | 2.549 GHz | at least 2.4835 GHz | trim |
-| Kvco max over min, 0.2 V steps | 1.33 | at most 1.6 (stretch 1.3) | trim |
-| Kvco, lowest and highest step | 187 and 249 MHz/V | | trim |
-| tuning peak | at or above 1.6 V | at least 1.5 V | trim |
-| band codes 0 to 7 at 0.9 V | 2.576 to 2.348 GHz | | trim |
-| start-up to 90 % amplitude | 54 ns | at most 100 ns (ss_cold) | startup |
-| divide ratio in test mode | 16 | 15.99 to 16.01 | testmode |
-| test mode to exact division | 9.1 ns | at most 500 ns | testmode |
-| bias start-up | 25.6 ns | at most 50 ns | bias |
-| squarer phase margin | 110 deg | at least 60 deg | prescaler |
-| small-signal loop gain | 2.9 | at least 2.5 | core |
+| Kvco max over min, 0.2 V steps | 1.33 (3.56 at ss_hot) | at most 1.6 (stretch 1.3) | trim |
+| Kvco, lowest and highest step | 186 and 247 MHz/V | | trim |
+| tuning peak | 1.6 V or above (1.4 V at the slow corners) | at least 1.5 V | trim |
+| band codes 0 to 7 at 0.9 V | 2.577 to 2.349 GHz | | trim |
+| start-up to 90 % amplitude | 57.7 ns at ss_cold | at most 100 ns | startup |
+| divide ratio in test mode | 16 at every corner | 15.99 to 16.01 | testmode |
+| test mode to exact division | 15.6 ns at ss_cold | at most 500 ns | testmode |
+| bias start-up | 47.4 ns at ss_hot | at most 50 ns | bias |
+| squarer phase margin | 104 deg at ss_cold | at least 60 deg | prescaler |
+| small-signal loop gain | 3.01 (2.60 at ss_hot) | at least 2.5 | core |
 
 ## Use
 
