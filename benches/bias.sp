@@ -55,7 +55,7 @@ save @m.xa.xmkick.msky130_fd_pr__nfet_01v8[id]
 set failed = 0
 
 * START-UP AND IDLE CURRENTS
-* Figures come from vector arithmetic on a uniform time grid rather than meas, so no helper value is printed.
+* Figures come from vector arithmetic on a uniform time grid rather than meas, so no intermediate value is printed.
 tran 50p 2u 0 0.5n
 linearize
 let npts = length(time)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Band trim at 0.9 V control, then the tuning sweep in the trimmed band, on the whole circuit."""
 import os
 import subprocess
 import sys

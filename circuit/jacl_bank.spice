@@ -1,4 +1,3 @@
-* Binary switched MIM band bank with the fixed centring cap
 .subckt jacl_bank TP TN B2 B1 B0 VDD VSS
 
 * CENTRING CAP

@@ -1,4 +1,3 @@
-* Complementary cross-coupled core with PMOS tail
 .subckt jacl_core VDD VSS ITAIL TP TN
 
 * TAIL MIRROR

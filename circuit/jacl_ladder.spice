@@ -1,4 +1,3 @@
-* Varactor offset ladder on the reference current
 .subckt jacl_ladder VB3 VB2 VB1 VSS
 
 * TAPS

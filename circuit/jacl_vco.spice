@@ -1,4 +1,3 @@
-* JACL top: bias, core, resonator, band bank, buffer and test prescaler
 * The leaf subcircuits come from the cell netlist that each bench is given.
 .include jacl_wires.spice
 

@@ -1,4 +1,3 @@
-* Estimated wire load of the blocks that are not drawn yet
 .subckt jacl_wires TP TN OUTP OUTN VSS
 * ideal C because these stand for routing, not for a drawn capacitor
 CTP TP VSS 120f

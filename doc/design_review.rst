@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it, each
-working concrete cases by hand (headroom, range, stability and start-up at the worst
-corner, budgets and run time). Nothing was simulated in the review itself. The table keeps
-each finding with its fix and the run that covers it. A second reading of the plan gave
-rows 14 to 18. The status column says where each one stands in the schematic of today.
+The plan was read against the specification apart from its design, one kind of failure at
+a time, by working concrete cases by hand (headroom, range, stability and start-up at the
+worst corner, budgets and run time). Nothing was simulated in the review itself. The table
+keeps each finding with its fix and the run that covers it. A second reading of the plan
+gave rows 14 to 18. The fix column says where each one stands in the schematic of today.
 
 .. list-table::
    :header-rows: 1

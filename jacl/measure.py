@@ -1,4 +1,3 @@
-"""Waveform measurements used by the JACL testbenches."""
 import math
 from pathlib import Path
 

@@ -1,4 +1,3 @@
-"""Checks that a bench ran at its corner on the transistor netlists of every block."""
 import os
 import re
 from pathlib import Path

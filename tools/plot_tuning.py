@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Plot the tuning curves and band codes of the trim bench runs into doc/tuning.png."""
 import argparse
 import re
 import sys

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Write the gm/ID and varactor C-V tables that size the JACL blocks.
-
-Generated tables go to doc/tables/ with a header line naming this script.
-Every simulation is a fresh ngspice batch run with num_threads=1.
-"""
 import argparse
 import os
 import subprocess
