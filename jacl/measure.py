@@ -72,6 +72,7 @@ def frequency(time, value, start, stop):
 
 def settled_frequency(time, value, start, stop, tolerance=SETTLE_TOLERANCE, min_cycles=MIN_CYCLES):
     """Frequency over a window whose two halves must agree within tolerance."""
+    window(time, start, stop)
     middle = 0.5 * (start + stop)
     first, first_cycles = frequency(time, value, start, middle)
     second, second_cycles = frequency(time, value, middle, stop)

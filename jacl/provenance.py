@@ -88,7 +88,7 @@ def check_deck_corner(text, corner):
         raise ProvenanceError(f"the deck temperature {temps} is not {corner['temp']} C")
 
 
-def check_run(directory=None, environ=os.environ, deck="run.sp"):
+def check_run(directory=None, environ=os.environ, deck="run.sp", cells=LEAF_CELLS):
     """Raise unless the run in directory is at its corner, on every block's transistors."""
     directory = Path(directory or environ.get("SIGNOFF_DIR", ""))
     corner = corner_from_environment(environ)
@@ -102,5 +102,5 @@ def check_run(directory=None, environ=os.environ, deck="run.sp"):
         if not path.is_file():
             raise ProvenanceError(f"{path} is missing")
     check_deck_corner(header.read_text(), corner)
-    check_cells(netlist.read_text())
+    check_cells(netlist.read_text(), cells)
     return corner

@@ -37,6 +37,12 @@ def test_drifting_frequency_fails_the_halves():
         measure.settled_frequency(time, value, 2e-9, 39e-9)
 
 
+def test_run_ending_inside_the_window_fails():
+    time, value = sine(2.442e9, 35e-9)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.settled_frequency(time, value, 5e-9, 39e-9)
+
+
 def test_too_few_cycles_fail():
     time, value = sine(2.442e9, 12e-9)
     with pytest.raises(measure.MeasureError, match="cycles in a half"):

@@ -63,3 +63,9 @@ def test_m_on_own_subcircuit_fails():
     text = GOOD + ".subckt jacl_bank TP TN\nXU1 TP TN jacl_core m=4\n.ends\n"
     with pytest.raises(provenance.ProvenanceError, match="m="):
         provenance.check_cells(text, cells=("jacl_bank",))
+
+
+def test_check_run_for_one_block(tmp_path):
+    (tmp_path / "run.sp").write_text(".include x/corners/ss.spice\n.temp -40\n")
+    (tmp_path / "cells.spice").write_text(GOOD)
+    assert provenance.check_run(tmp_path, environ=ENVIRON, cells=("jacl_core",))["corner"] == "ss_cold"
