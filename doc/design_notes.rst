@@ -37,7 +37,7 @@ Code 4 fell out of the band after the Q fix
 -------------------------------------------
 
 The lossy varactors had hidden part of their capacitance, so code 4 dropped from 2.456 to
-2.352 GHz once the units were split. The pairs were resized for flat Kvco and the centring
+2.352 GHz in the normal bench once the units were split. The pairs were resized for flat Kvco and the centring
 cap was cut from 155 to 56 fF.
 
 Top tap needs more than the slow supply allows
@@ -45,7 +45,7 @@ Top tap needs more than the slow supply allows
 
 The flattest Kvco at tt needs the top tap near 1.5 V, so the top pair's knee reaches the top
 of the control range. The ILAD source then has 0.3 V of headroom at 1.8 V but none at
-1.62 V, where its current drops by 15 to 24 %. A tap of 1.42 V or less, the most the slow
+1.62 V, where its current drops by 15 to 24 % (bias bench). A tap of 1.42 V or less, the most the slow
 supply allows, gave a Kvco ratio of 1.8 in a hand model from the C-V table. This limits
 every slow corner and is listed in signoff/pending. The hand calculation (swing-averaged C-V
 from the table, summed over the pairs) is not part of the project.
@@ -53,14 +53,14 @@ from the table, summed over the pairs) is not part of the project.
 Reference current follows mobility
 ----------------------------------
 
-The constant-gm reference gives 67 uA at ss_cold against 100 uA at tt, so the tail runs at
-about 1.7 mA there. The first reference without cascodes also moved 8.4 % over the supply
+The constant-gm reference gives 67 uA at ss_cold against 100 uA at tt in the bias bench, so
+the tail runs at about 1.5 mA there (core bench). The first reference without cascodes also moved 8.4 % over the supply
 range, which cascodes on both sides brought to 3 % or less, except ILAD at ss_hot.
 
 Bias start-up too slow with cascodes
 ------------------------------------
 
-The cascoded core took 60 to 90 ns to start from a kick on one node. The start-up node is now
+In the bias bench the cascoded core took 60 to 90 ns to start from a kick on one node. The start-up node is now
 precharged while EN is low and kicks all four bias nodes through EN-gated series devices. A
 weak sense device had left the kick half on at ff_cold (ITAIL 14 % high, with a limit cycle),
 which a wider sense device cured.
@@ -68,22 +68,22 @@ which a wider sense device cured.
 Restoring inverter stuck low
 ----------------------------
 
-The squarer output rests near 1.07 V at tt, above a plain inverter's trip point, so CLK only
-swung from 0 to 0.69 V. The restoring inverter now takes OUT on its nfet gate and has its pfet
+In the prescaler bench the squarer output rests near 1.07 V at tt, above a plain inverter's
+trip point, so CLK only swung from 0 to 0.69 V. The restoring inverter now takes OUT on its nfet gate and has its pfet
 gate coupled onto the IPRE bias, so it trips at the squarer's own operating point.
 
 Buffer rest level at ss_cold
 ----------------------------
 
-A 12 um follower with its gate at 0.75 VDD rested at 257 mV at ss_cold, under the 300 mV
-floor. The follower was widened to 24 um and the gate raised to 0.78 VDD, which gives
-345 mV.
+In the buffer block bench a 12 um follower with its gate at 0.75 VDD rested at 257 mV at
+ss_cold, under the 300 mV floor. The follower was widened to 24 um and the gate raised to 0.78 VDD, which gives
+345 mV in the same bench.
 
 Bank switch oxide above the supply at ff_cold
 ---------------------------------------------
 
 With the switch gates held at VDD, the on-switch gate to node voltage reached 2.06 V at
-ff_cold (1.98 V supply), because the tank's common-mode ripple reaches the switch nodes
+ff_cold (1.98 V supply) in the normal bench, because the tank's common-mode ripple reaches the switch nodes
 through the MIMs and pulls them 0.12 V below VSS. Feeding each gate through 20 kohm lets it
 follow part of the ripple and brought the figure to 2.04 V. The row is still missed at
 ff_cold.
@@ -91,7 +91,7 @@ ff_cold.
 Loop gain short at ss_hot
 -------------------------
 
-The first core gave a small-signal loop gain of 2.4997 at ss_hot, where the NMOS pair's gm
+The first core gave a small-signal loop gain of 2.4997 at ss_hot in the core bench, where the NMOS pair's gm
 falls with mobility. Widening the NMOS pair from 120 to 140 um raised it to 2.56. The extra
 capacitance moved code 4 from 2.439 to 2.416 GHz, which the centring cap took back (56 to
 23 fF).
