@@ -20,4 +20,4 @@ Wall time on 8 cores:
    * - ``signoff run signoff/jacl.toml`` in the work tree
      - 17.6 min (116 CPU minutes)
    * - ``.ci/run`` in a clean clone with an empty HOME (SIGNOFF OPEN, exit 0)
-     - 17.4 min (1046 s)
+     - 17.7 min (1062 s)
