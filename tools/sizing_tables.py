@@ -107,8 +107,8 @@ end
     points = [line.split()[1:4] for line in out.splitlines() if line.startswith("CV ")]
     if len(points) != 45:
         raise RuntimeError(f"C-V run at {temp} C gave {len(points)} points, not 45")
-    table = np.abs(np.array(points, dtype=float))
-    table[:, 0] = np.array(points, dtype=float)[:, 0]
+    table = np.array(points, dtype=float)
+    table[:, 1:] = np.abs(table[:, 1:])
     quality = 2 * np.pi * CV_FREQ * table[:, 1] / np.maximum(table[:, 2], 1e-18)
     return np.column_stack([table[:, :2], quality])
 
