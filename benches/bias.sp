@@ -1,15 +1,13 @@
-JACL bias reference: start-up, output currents, supply and load regulation, ladder noise
+JACL bias reference: start-up, output currents, supply and load regulation
 .include circuit/jacl_bias.spice
 
 * EN STEP WITH VDD UP
 va vdda 0 {vdd}
 vena enda 0 pwl(0 0 100n 0 100.1n {vdd})
 rena enda ena 1k
-xa vdda 0 ena taila lada bufa prea jacl_bias
+xa vdda 0 ena taila bufa prea jacl_bias
 vta vdda tsa 0
 xlta taila taila tsa tsa sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=24.32 ps=36.48
-vla lada lra 0
-xrla lra 0 0 sky130_fd_pr__res_high_po w=5.73 l=25.2
 xlba bufa bufa bsa 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vba bsa 0 0
 vpa vdda psa 0
@@ -18,23 +16,20 @@ xlpa prea prea psa psa sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 * SUPPLY RAMP WITH EN TIED HIGH
 vrb vddb 0 pwl(0 0 10n 0 110n {vdd})
 renb vddb enb 1k
-xb vddb 0 enb tailb ladb bufb preb jacl_bias
+xb vddb 0 enb tailb bufb preb jacl_bias
 vtb vddb tsb 0
 xltb tailb tailb tsb tsb sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=24.32 ps=36.48
-xrlb ladb 0 0 sky130_fd_pr__res_high_po w=5.73 l=25.2
 xlbb bufb bufb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpb preb preb vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* SETTLED COPY FOR IDLE CURRENTS, SUPPLY SWEEP AND NOISE
+* SETTLED COPY FOR IDLE CURRENTS AND SUPPLY SWEEP
 * The loads sit on their own follower supply, so the bias draw can be told apart from the sinks.
-vsc vddc 0 dc {vdd} ac 1
+vsc vddc 0 dc {vdd}
 elc vldc 0 vddc 0 1
 renc vddc enc 1k
-xc vddc 0 enc tailc ladc bufc prec jacl_bias
+xc vddc 0 enc tailc bufc prec jacl_bias
 vtc vldc tsc 0
 xltc tailc tailc tsc tsc sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=24.32 ps=36.48
-vlc ladc lrc 0
-xrlc lrc 0 0 sky130_fd_pr__res_high_po w=5.73 l=25.2
 xlbc bufc bufc bsc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vbc bsc 0 0
 vpc vldc psc 0
@@ -43,14 +38,13 @@ xlpc prec prec psc psc sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 * OUTPUT COMPLIANCE COPY
 vse vdde 0 {vdd}
 rene vdde ene 1k
-xe vdde 0 ene taile lade bufe pree jacl_bias
+xe vdde 0 ene taile bufe pree jacl_bias
 vte taile 0 1.0
-vle lade 0 1.2
 vbe vdde bufe 0.9
 vpe pree 0 0.9
 
 .control
-save onoise_spectrum v(ena) v(vdda) v(vddb) v(ladc) i(va) i(vta) i(vla) i(vba) i(vpa) i(vtb) i(vsc) i(vtc) i(vlc) i(vbc) i(vpc) i(vte) i(vpe) i(vle)
+save v(ena) v(vdda) v(vddb) i(va) i(vta) i(vba) i(vpa) i(vtb) i(vsc) i(vtc) i(vbc) i(vpc) i(vte) i(vpe)
 save @m.xa.xmkick.msky130_fd_pr__nfet_01v8[id]
 set failed = 0
 
@@ -67,7 +61,6 @@ let vddv = v(vdda)[floor(50e-9/step)]
 set vddtext = "$&vddv"
 let pre_en = floor(95e-9/step)
 let off_tail = abs(i(vta)[pre_en])
-let off_lad = abs(i(vla)[pre_en])
 let off_buf = abs(i(vba)[pre_en])
 let off_pre = abs(i(vpa)[pre_en])
 let off_idd = abs(i(va)[pre_en])
@@ -75,7 +68,6 @@ let tail_end = mean(i(vta)[settled,last])
 let tailb_end = mean(i(vtb)[settled,last])
 let kick_end = mean(@m.xa.xmkick.msky130_fd_pr__nfet_01v8[id][settled,last])
 let itail = mean(i(vtc)[settled,last])
-let ilad = mean(i(vlc)[settled,last])
 let ibuf = mean(i(vbc)[settled,last])
 let ipre = mean(i(vpc)[settled,last])
 let isup = mean(i(vsc)[settled,last])
@@ -104,9 +96,6 @@ if i_tail_b ge last - 1
   set failed = 1
 end
 let off = off_tail
-if off_lad gt off
-  let off = off_lad
-end
 if off_buf gt off
   let off = off_buf
 end
@@ -116,17 +105,13 @@ end
 if itail lt 50e-6
   set failed = 1
 end
-if ilad lt 175e-6
-  set failed = 1
-end
 if abs(tail_end - itail) gt 0.01*itail
   set failed = 1
 end
 let v_itail = itail*1e6
-let v_ilad = ilad*1e6
 let v_ibuf = ibuf*1e6
 let v_ipre = ipre*1e6
-let v_own = (-isup - ilad - ibuf)*1e6
+let v_own = (-isup - ibuf)*1e6
 let v_off = off*1e6
 let v_offidd = off_idd*1e6
 let v_kick = kick_end*1e9
@@ -135,33 +120,23 @@ set f_en = "$&en_start"
 set f_ramp = "$&ramp_start"
 set f_kick = "$&v_kick"
 set f_itail = "$&v_itail"
-set f_ilad = "$&v_ilad"
 set f_ibuf = "$&v_ibuf"
 set f_ipre = "$&v_ipre"
 set f_own = "$&v_own"
 set f_off = "$&v_off"
 set f_offidd = "$&v_offidd"
-set iladtext = "$&ilad"
-let vddindex = floor((vddv - 1.62)/0.18 + 0.5)
-set vddindex = "$&vddindex"
 
 * SUPPLY SWEEP
 dc vsc 1.62 1.98 0.18
 let itc = i(vtc)
-let ilc = i(vlc)
 let ibc = i(vbc)
 let ipc = i(vpc)
 let sup_tail = 200*(itc[2] - itc[0])/(itc[2] + itc[0])
-let sup_lad = 200*(ilc[2] - ilc[0])/(ilc[2] + ilc[0])
 let sup_buf = 200*(ibc[2] - ibc[0])/(ibc[2] + ibc[0])
 let sup_pre = 200*(ipc[2] - ipc[0])/(ipc[2] + ipc[0])
 set f_suptail = "$&sup_tail"
-set f_suplad = "$&sup_lad"
 set f_supbuf = "$&sup_buf"
 set f_suppre = "$&sup_pre"
-if abs(ilc[$vddindex] - $iladtext) gt 0.02*$iladtext
-  set failed = 1
-end
 
 * LOAD REGULATION
 dc vte 0.5 $vddtext 0.01
@@ -172,33 +147,6 @@ dc vpe 0.5 $vddtext 0.01
 let ip = i(vpe)
 let reg = 200*(vecmax(ip) - vecmin(ip))/abs(vecmax(ip) + vecmin(ip))
 set f_regpre = "$&reg"
-alter vse dc=1.62
-dc vle 0 1.42 0.01
-let il = -i(vle)
-let reg = 200*(vecmax(il) - vecmin(il))/abs(vecmax(il) + vecmin(il))
-set f_reglad = "$&reg"
-alter vse dc=$vddtext
-
-* LADDER NOISE
-noise v(ladc) vsc dec 10 100k 10meg
-setplot previous
-let fcheck = frequency[10]
-let dens = onoise_spectrum[10]*1e9
-if abs(fcheck - 1e6) gt 1
-  set failed = 1
-end
-set f_noise = "$&dens"
-
-* LADDER TOP OVER TEMPERATURE
-option temp=-40
-op
-set f_topcold = "$&v(ladc)"
-option temp=27
-op
-set f_toproom = "$&v(ladc)"
-option temp=125
-op
-set f_tophot = "$&v(ladc)"
 
 if $failed gt 0
   echo bias bench failed a check, figures withheld
@@ -208,23 +156,16 @@ else
   echo ramp_start_ns = $f_ramp
   echo kick_settled_na = $f_kick
   echo itail_ua = $f_itail
-  echo ilad_ua = $f_ilad
   echo ibuf_ua = $f_ibuf
   echo ipre_ua = $f_ipre
   echo own_ua = $f_own
   echo off_ua = $f_off
   echo off_idd_ua = $f_offidd
   echo itail_supply_pct = $f_suptail
-  echo ilad_supply_pct = $f_suplad
   echo ibuf_supply_pct = $f_supbuf
   echo ipre_supply_pct = $f_suppre
   echo itail_load_pct = $f_regtail
   echo ipre_load_pct = $f_regpre
-  echo ilad_load_pct = $f_reglad
-  echo ilad_noise_nv = $f_noise
-  echo lad_top_m40_v = $f_topcold
-  echo lad_top_27_v = $f_toproom
-  echo lad_top_125_v = $f_tophot
 end
 .endc
 .end

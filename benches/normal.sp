@@ -11,11 +11,11 @@ Vb1 b1_drive 0 0
 Vb0 b0_drive 0 0
 Vctrl vctrl_drive 0 0.9
 
-.save v(lp) v(ln) v(outp) v(outn) i(vdd) v(vctrl) v(xdut.xcore.tail)
+.save v(lp) v(ln) v(outp) v(outn) i(vdd) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.tail)
 + v(xdut.xvar.gp1) v(xdut.xvar.gn1) v(xdut.xvar.gp2) v(xdut.xvar.gn2) v(xdut.xvar.gp3) v(xdut.xvar.gn3)
-+ v(xdut.xbank.xu2a.gate) v(xdut.xbank.xu2a.sp) v(xdut.xbank.xu2a.sn)
-+ v(xdut.xbank.xu0.gate) v(xdut.xbank.xu0.sp) v(xdut.xbank.xu0.sn)
-.tran 5p 230n
++ v(xdut.xbank.xu2a_gate) v(xdut.xbank.xu2a_sp) v(xdut.xbank.xu2a_sn)
++ v(xdut.xbank.xu0_gate) v(xdut.xbank.xu0_sp) v(xdut.xbank.xu0_sn)
+.tran 5p 240n
 
 .control
 run
@@ -26,17 +26,17 @@ let tail = v(xdut.xcore.tail)
 wrdata normal.txt tank output supply tail
 
 * OXIDE STRESS
-* varactor gate to well, bank switch gate to its nodes (on and off units), core gate to drain and source
-let varactor = vecmax(abs(v(xdut.xvar.gp1) - v(vctrl)))
-let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gn1) - v(vctrl))))
-let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gp2) - v(vctrl))))
-let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gn2) - v(vctrl))))
-let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gp3) - v(vctrl))))
-let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gn3) - v(vctrl))))
-let bank = vecmax(abs(v(xdut.xbank.xu2a.gate) - v(xdut.xbank.xu2a.sp)))
-let bank = max(bank, vecmax(abs(v(xdut.xbank.xu2a.gate) - v(xdut.xbank.xu2a.sn))))
-let bank = max(bank, vecmax(abs(v(xdut.xbank.xu0.gate) - v(xdut.xbank.xu0.sp))))
-let bank = max(bank, vecmax(abs(v(xdut.xbank.xu0.gate) - v(xdut.xbank.xu0.sn))))
+* varactor gate to its tap, bank switch gate to its nodes (on and off units), core gate to drain and source
+let varactor = vecmax(abs(v(xdut.xvar.gp1) - v(xdut.vb1)))
+let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gn1) - v(xdut.vb1))))
+let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gp2) - v(xdut.vb2))))
+let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gn2) - v(xdut.vb2))))
+let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gp3) - v(xdut.vb3))))
+let varactor = max(varactor, vecmax(abs(v(xdut.xvar.gn3) - v(xdut.vb3))))
+let bank = vecmax(abs(v(xdut.xbank.xu2a_gate) - v(xdut.xbank.xu2a_sp)))
+let bank = max(bank, vecmax(abs(v(xdut.xbank.xu2a_gate) - v(xdut.xbank.xu2a_sn))))
+let bank = max(bank, vecmax(abs(v(xdut.xbank.xu0_gate) - v(xdut.xbank.xu0_sp))))
+let bank = max(bank, vecmax(abs(v(xdut.xbank.xu0_gate) - v(xdut.xbank.xu0_sn))))
 let core = vecmax(abs(tank))
 let core = max(core, vecmax(abs(v(lp) - tail)))
 let core = max(core, vecmax(abs(v(ln) - tail)))

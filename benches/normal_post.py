@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jacl import measure, provenance
 
-START, STOP = 190e-9, 230e-9   # five gate time constants at ss_cold (38 ns)
+START, STOP = 200e-9, 240e-9   # five VCTRL time constants at ss_hot (40 ns)
 
 
 def main():

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
+import argparse
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,14 +13,19 @@ from jacl import measure, provenance
 
 TARGET = 2.442e9
 TRIM_CONTROL = 0.9
+TRIM_TEMP, TRIM_VDD = 27, 1.8    # the tester trims once, at room temperature and nominal supply
 CODES = list(range(8))
 CONTROLS = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
-PEAK_CONTROLS = [1.6]            # then VDD, for the tuning peak
-START_WAIT = 190e-9              # five gate time constants (38 ns at ss_cold) after start
-STEP_WAIT = 115e-9               # three after each step
-MEASURE = 20e-9                  # two halves of at least 20 cycles at 2.2 GHz
+# The sweep runs down from the top of the allowed range, so the oxide figure includes the
+# start with VCTRL at 1.6 V while the ladder taps are still rising, and ends below the range,
+# where the curve folds back.
+SWEEP = [1.6, 1.4, 1.2, 1.0, 0.8, 0.6, 0.4, 0.2, 0.0]
+START_WAIT = 225e-9              # five VCTRL time constants (45 ns) after start
+STEP_WAIT = 180e-9               # four after each step, for halves within 0.02 %
+MEASURE = 24e-9                  # two halves of 21 cycles or more at 1.95 GHz (code 7, ss_hot)
 EDGE = 100e-12
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+GATES = [(side, pair) for pair in (1, 2, 3) for side in ("p", "n")]
 
 
 def windows(steps):
@@ -41,14 +48,27 @@ def pwl(starts, levels):
     return "PWL(" + " ".join(points) + ")"
 
 
-def deck(title, codes, controls, vdd):
+def oxide_lines():
+    """Control lines that write the largest varactor gate-to-well voltage of the run."""
+    lines = ["let oxide = 0"]
+    for side, pair in GATES:
+        lines.append(f"let oxide = max(oxide, vecmax(abs(v(xdut.xvar.g{side}{pair}) - v(xdut.vb{pair}))))")
+    lines.append('echo "oxide $&oxide" > oxide.txt')
+    return "\n".join(lines)
+
+
+def deck(title, codes, controls, vdd, header=None, oxide=False):
     steps = max(len(codes), len(controls))
     codes = codes + [codes[-1]] * (steps - len(codes))
     controls = controls + [controls[-1]] * (steps - len(controls))
     starts, spans, stop = windows(steps)
     bits = {bit: [vdd if code >> bit & 1 else 0 for code in codes] for bit in range(3)}
+    saves = "v(lp) v(ln)"
+    if oxide:
+        saves += " " + " ".join(f"v(xdut.xvar.g{side}{pair})" for side, pair in GATES)
+        saves += " " + " ".join(f"v(xdut.vb{pair})" for pair in (1, 2, 3))
     text = f"""{title}
-.include {os.environ['SIGNOFF_HEADER']}
+.include {header or os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/circuit/jacl_vco.spice
 .include {ROOT}/benches/fixture.spice
@@ -59,12 +79,13 @@ Vb2 b2_drive 0 {pwl(starts, bits[2])}
 Vb1 b1_drive 0 {pwl(starts, bits[1])}
 Vb0 b0_drive 0 {pwl(starts, bits[0])}
 Vctrl vctrl_drive 0 {pwl(starts, controls)}
-.save v(lp) v(ln)
+.save {saves}
 .tran 5p {stop:.6g}
 .control
 run
 let tank = v(lp) - v(ln)
 wrdata tank.txt tank
+{oxide_lines() if oxide else ""}
 .endc
 .end
 """
@@ -82,50 +103,85 @@ def simulate(name, text):
     if done.returncode != 0:
         raise measure.MeasureError(f"ngspice failed in {folder}, see run.log")
     time, wave = measure.read_columns(folder / "tank.txt", ["tank"])
-    return time, wave["tank"]
+    return folder, time, wave["tank"]
 
 
 def frequencies(name, text, spans):
-    time, tank = simulate(name, text)
+    _, time, tank = simulate(name, text)
     return [measure.settled_frequency(time, tank, start, stop) for start, stop in spans]
 
 
+def read_oxide(path):
+    words = path.read_text().split() if path.exists() else []
+    if len(words) != 2 or words[0] != "oxide":
+        raise measure.MeasureError(f"{path}: no oxide figure")
+    return float(words[1])
+
+
+def room_header(folder):
+    """The corner's header with its temperature and supply set to the trim conditions."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    text, temps = re.subn(r"^\.temp\s+\S+", f".temp {TRIM_TEMP}", text, flags=re.MULTILINE)
+    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={TRIM_VDD}", text,
+                             flags=re.MULTILINE)
+    if temps != 1 or supplies != 1:
+        raise measure.MeasureError("the corner header has no single .temp and vdd line to move")
+    path = Path(folder) / "header_trim.spice"
+    path.write_text(text)
+    return path
+
+
+def band_codes(vdd, header=None):
+    """Frequency of every band code at TRIM_CONTROL, in two transients run side by side."""
+    halves = [CODES[:4], CODES[4:]]
+    jobs = [(f"codes{index}",) + deck(f"JACL band codes {part[0]} to {part[-1]} at {TRIM_CONTROL} V",
+                                      part, [TRIM_CONTROL], vdd, header)
+            for index, part in enumerate(halves)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        parts = list(pool.map(lambda job: frequencies(*job), jobs))
+    return parts[0] + parts[1]
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--frozen", action="store_true",
+                        help="trim at 27 C and 1.8 V, then sweep at the corner")
+    args = parser.parse_args()
     corner = provenance.check_run()
     vdd = float(corner["vdd"])
 
     # BAND CODE AT 0.9 V
-    halves = [CODES[:4], CODES[4:]]
-    jobs = [deck(f"JACL band codes {part[0]} to {part[-1]} at {TRIM_CONTROL} V", part,
-                 [TRIM_CONTROL], vdd) for part in halves]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        parts = list(pool.map(lambda job: frequencies(*job), [(f"codes{index}",) + job
-                                                               for index, job in enumerate(jobs)]))
-    code_freq = parts[0] + parts[1]
+    if args.frozen:
+        code_freq = band_codes(TRIM_VDD, room_header(os.environ["SIGNOFF_DIR"]))
+    else:
+        code_freq = band_codes(vdd)
     code = measure.nearest_code(CODES, code_freq, TARGET)
 
     # TUNING SWEEP IN THE TRIMMED BAND
-    levels = CONTROLS + PEAK_CONTROLS + [vdd]
-    text, spans = deck(f"JACL tuning sweep at band code {code}", [code], levels, vdd)
-    sweep = frequencies("tuning", text, spans)
-    tuning = sweep[:len(CONTROLS)]
+    text, spans = deck(f"JACL tuning sweep at band code {code}", [code], SWEEP, vdd, oxide=True)
+    folder, time, tank = simulate("tuning", text)
+    sweep = {level: measure.settled_frequency(time, tank, start, stop)
+             for level, (start, stop) in zip(SWEEP, spans)}
+    tuning = [sweep[level] for level in CONTROLS]
     ratio, slope = measure.kvco_ratio(CONTROLS, tuning)
-    steps = [abs(b - a) for a, b in zip(code_freq[:-1], code_freq[1:])]
+    magnitude = [abs(value) for value in slope]
 
     figures = {
         "code": code,
         "fmin_ghz": min(tuning) / 1e9,
         "fmax_ghz": max(tuning) / 1e9,
         "kvco_ratio": ratio,
-        "kvco_min_mhz_v": min(slope) / 1e6,
-        "kvco_max_mhz_v": max(slope) / 1e6,
+        "kvco_min_mhz_v": min(magnitude) / 1e6,
+        "kvco_max_mhz_v": max(magnitude) / 1e6,
         "trim_error_mhz": (code_freq[code] - TARGET) / 1e6,
-        "band_step_max_mhz": max(steps) / 1e6,
-        "peak_vctrl_v": levels[max(range(len(levels)), key=lambda index: sweep[index])],
+        "f0v_ghz": sweep[0.0] / 1e9,
+        "oxide_max_v": read_oxide(folder / "oxide.txt"),
     }
-    figures.update({f"code{index}_ghz": freq / 1e9 for index, freq in enumerate(code_freq)})
-    names = [f"f{round(level * 1000)}mv_ghz" for level in levels[:-1]] + ["fvdd_ghz"]
-    figures.update({name: freq / 1e9 for name, freq in zip(names, sweep)})
+    if not args.frozen:
+        steps = [abs(b - a) for a, b in zip(code_freq[:-1], code_freq[1:])]
+        figures["band_step_max_mhz"] = max(steps) / 1e6
+        figures.update({f"code{index}_ghz": freq / 1e9 for index, freq in enumerate(code_freq)})
+    figures.update({f"f{round(level * 1000)}mv_ghz": freq / 1e9 for level, freq in sorted(sweep.items())})
     for name, value in figures.items():
         print(measure.format_figure(name, value))
 

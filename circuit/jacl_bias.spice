@@ -1,4 +1,4 @@
-.subckt jacl_bias VDD VSS EN ITAIL ILAD IBUF IPRE
+.subckt jacl_bias VDD VSS EN ITAIL IBUF IPRE
 
 * ENABLE INVERTER
 XMinvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,8 +44,6 @@ XMofp PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMofn NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMofcn VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMofcp VCP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMofl PL EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMofg GL EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SINK OUTPUTS
 * Left without cascodes because the prescaler and tail diodes put these nodes near 0.3 V at 1.62 V.
@@ -55,29 +53,5 @@ XMpre IPRE NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 nf=2 ad=0.928 as=1.856 p
 * BUFFER SOURCE
 XMbuf W3 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ 2 x unit
 XMbufc IBUF VCP W3 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-
-* LADDER SOURCE
-XMlref ZL NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMlrefc PL VCN ZL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMldio PL PL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16  $ 1/42 of the output
-XRf1 PL F1 VSS sky130_fd_pr__res_high_po w=0.35 l=538  $ noise filter, 4 Mohm in all
-XRf2 F1 F2 VSS sky130_fd_pr__res_high_po w=0.35 l=538
-XRf3 F2 F3 VSS sky130_fd_pr__res_high_po w=0.35 l=538
-XRf4 F3 F4 VSS sky130_fd_pr__res_high_po w=0.35 l=538
-XRf5 F4 F5 VSS sky130_fd_pr__res_high_po w=0.35 l=538
-XRf6 F5 F6 VSS sky130_fd_pr__res_high_po w=0.35 l=538
-XRf7 F6 F7 VSS sky130_fd_pr__res_high_po w=0.35 l=538
-XRf8 F7 GL VSS sky130_fd_pr__res_high_po w=0.35 l=538
-XCf1 GL VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 18 pF plus gate, 4 Mohm, corner near 2 kHz
-XCf2 GL VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCf3 GL VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCf4 GL VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCf5 GL VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCf6 GL VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCf7 GL VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCf8 GL VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCf9 GL VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCf10 GL VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XMlad ILAD GL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1176 l=2 nf=84 ad=170.5 as=170.5 pd=52.9 ps=52.9  $ 1.05 mA into the 1.5 kohm ladder, Vov about 0.15 V for the 0.2 V headroom
 
 .ends jacl_bias

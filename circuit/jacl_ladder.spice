@@ -1,10 +1,120 @@
-.subckt jacl_ladder VB3 VB2 VB1 VSS
+.subckt jacl_ladder VDD VSS EN VB1 VB2 VB3
 
-* TAPS
-* About 1 mA from jacl_bias into VB3 puts the taps at 1.48, 0.96 and 0.70 V at tt.
-* The ladder is kept near 1.5 kohm because every gate's Cc + Cv returns its charge through
-* it after start, and a slower ladder would hold the frequency off for hundreds of ns.
-XR3 VB3 VB2 VSS sky130_fd_pr__res_high_po w=5.73 l=8.0
-XR2 VB2 VB1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.44
-XR1 VB1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=11.13
+* ENABLE INVERTER
+XMinvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* CORE
+* RA/Rp = 9.8 makes the branch current times a res_high_po flat from -40 to 125 C, so every
+* offset below is as well. Each PG mirror drops 0.15 V on its source resistor, which sets the
+* ratios by resistors and still leaves headroom at 1.62 V and -40 C.
+XMA A PG SMA VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 11.7 uA unit, short L for a light PG
+XRsA VDD SMA VSS sky130_fd_pr__res_high_po w=1 l=38.30  $ 0.15 V drop
+XMB B PG SMB VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRsB VDD SMB VSS sky130_fd_pr__res_high_po w=1 l=38.30
+XQ1 VSS VSS A sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2a VSS VSS B2 sky130_fd_pr__pnp_05v5_W3p40L3p40  $ 3 x 3 array with Q1
+XQ2b VSS VSS B2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2c VSS VSS B2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2d VSS VSS B2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2e VSS VSS B2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2f VSS VSS B2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2g VSS VSS B2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2h VSS VSS B2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XRp B B2 VSS sky130_fd_pr__res_high_po w=1 l=33.71
+XRA A VSS VSS sky130_fd_pr__res_high_po w=1 l=340.58
+XRB B VSS VSS sky130_fd_pr__res_high_po w=1 l=340.58
+XMci1 PGA A TC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 1 mV offset is 2 % of the PTAT part
+XMci2 DC B TC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMcl2 DC DC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcl1 PGA DC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMct TC NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRgc PGA PG VSS sky130_fd_pr__res_high_po w=1 l=1  $ loop break, opened by the testbench
+
+* BIAS
+XMpb NB PG SMPB VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRspb VDD SMPB VSS sky130_fd_pr__res_high_po w=1 l=38.30
+XMnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* START-UP
+* The kick holds PG on the diode Mkd at about twice the final current until A passes an lvt
+* threshold. Releasing it earlier leaves the core OTA with its inputs off at ss and -40 C.
+XMsup S VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, gate tied to avoid EN coupling into S
+XMsdn S A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMspre S EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsbp SB S VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsbn SB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMksw X SB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMkd PG PG SMKD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XRskd X SMKD VSS sky130_fd_pr__res_high_po w=1 l=8.70
+XRk PG K2 VSS sky130_fd_pr__res_high_po w=1 l=45.01  $ about 70 uA
+XMkick K2 S K1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMken K1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ANCHOR
+XME E PG SME VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRsE VDD SME VSS sky130_fd_pr__res_high_po w=1 l=38.30
+XQE VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* VB1 LOOP
+XMu1 U1 PG SMU1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XRsu1 VDD SMU1 VSS sky130_fd_pr__res_high_po w=1 l=18.57
+XR1 U1 VL1 VSS sky130_fd_pr__res_high_po w=1 l=69.14  $ E - VB1, about 23 mV per kohm
+XM1i1 O1 E T1 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ lvt for E near 0.59 V at 125 C
+XM1i2 D1 G1 T1 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ l=2 for an offset that holds over supply
+XM1l2 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L, because D1 follows VDD and O1 does not
+XM1l1 O1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRg1 U1 G1 VSS sky130_fd_pr__res_high_po w=1 l=1  $ loop break, opened by the testbench
+XM1t T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1 VL1 O1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16  $ 41 uA at 48 mV when hot, in triode
+XCc1a O1 VL1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCc1b O1 VL1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCz1 VL1 U1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ cancels the pole of R1 on U1 and G1
+
+* VB3 LOOP
+XR3 VL3 U3 VSS sky130_fd_pr__res_high_po w=1 l=53.49  $ VB3 - E, about 23 mV per kohm
+XMps NS PG SMPS VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRsps VDD SMPS VSS sky130_fd_pr__res_high_po w=1 l=38.30
+XMns NS NS ZS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRns ZS VSS VSS sky130_fd_pr__res_high_po w=1 l=51.46  $ 0.2 V drop
+XMu3 U3 NS ZU VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XRu3 ZU VSS VSS sky130_fd_pr__res_high_po w=1 l=25.14
+XM3i1 O3 E T3 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM3i2 D3 G3 T3 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM3l2 D3 D3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low Vdsat, O3 sits 0.28 V below VDD at ff and 125 C
+XM3l1 O3 D3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRg3 U3 G3 VSS sky130_fd_pr__res_high_po w=1 l=1  $ loop break, opened by the testbench
+XM3t T3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3 VL3 O3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ 0.37 V across it at 1.62 V and -40 C
+XCc3 O3 VL3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCz3 VL3 U3 sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ cancels the pole of R3 on U3 and G3
+XMb3 O3 E U3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls O3 down while VB3 is far below, standard Vt to stay off when hot
+
+* DIVIDER
+XRdh VL3 VM2 VSS sky130_fd_pr__res_high_po w=1 l=44.24  $ VB2 by Rdl/(Rdh + Rdl), sum near 50 kohm
+XRdl VM2 VL1 VSS sky130_fd_pr__res_high_po w=1 l=107.13
+
+* PIN FEED
+* The pins must settle within tens of ns: each well sits on 1 to 2.5 pF of gate capacitance
+* and follows every VCTRL step by about half until the feed recharges it. With 0.8 Mohm here
+* Kvco halved in the trim sweep (ratio 2.38 at tt). About 5 kohm keeps that under 25 ns and
+* still steers the 4.9 GHz current into the pin MIM rather than into the loop outputs.
+XRf1 VL1 VB1 VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XRf2 VM2 VB2 VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XRf3 VL3 VB3 VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XCb1a VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCb1b VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCb2a VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCb2b VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCb3a VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCb3b VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* DISABLE
+XMofp PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMofn NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMof3 O3 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMof1 O1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpd1 VB1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpd2 VB2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpd3 VB3 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends jacl_ladder

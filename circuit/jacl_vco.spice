@@ -2,10 +2,10 @@
 .include jacl_wires.spice
 
 .subckt jacl_vco VDD VSS EN VCTRL B2 B1 B0 TEST LP LN OUTP OUTN DIV
-XBIAS VDD VSS EN ITAIL VB3 IBUF IPRE jacl_bias
+XBIAS VDD VSS EN ITAIL IBUF IPRE jacl_bias
 XCORE VDD VSS ITAIL LP LN jacl_core
 XVAR LP LN VCTRL VB1 VB2 VB3 VSS jacl_varactor
-XLAD VB3 VB2 VB1 VSS jacl_ladder
+XLAD VDD VSS EN VB1 VB2 VB3 jacl_ladder
 XBANK LP LN B2 B1 B0 VDD VSS jacl_bank
 XBUF VDD VSS LP LN IBUF OUTP OUTN jacl_buffer
 XPRE VDD VSS TEST IPRE OUTP OUTN DIV jacl_prescaler

@@ -1,10 +1,13 @@
 Continuous integration
 ======================
 
-``.ci/run`` installs pytest and NumPy, then runs ``make check``: it types out the generated
-netlist and tables into ``build/gen``, runs the tests in ``tests/``, prints
-``signoff/pending`` and runs ``signoff run signoff/jacl.toml`` whole. The run fails on
-SIGNOFF FAIL. SIGNOFF OPEN, where every failure stands in ``signoff/pending``, passes.
+``.ci/run`` installs pytest, NumPy and gdstk, then runs ``make check``: it types out the
+generated netlist and tables into ``build/gen``, draws the core and the varactor into
+``build/layout``, runs the tests in ``tests/``, prints ``signoff/pending`` and runs
+``signoff run signoff/jacl.toml`` whole. It then runs every other configuration in
+``signoff/`` but the locked limits, which are ``signoff/jacl_core.toml`` and
+``signoff/jacl_varactor.toml`` for now (about 15 and 20 s). The run fails on SIGNOFF
+FAIL. SIGNOFF OPEN, where every failure stands in ``signoff/pending``, passes.
 
 The sign-off run holds 9 trim runs (four corners and five mismatch samples at tt), four each
 of the normal, test-mode, core, bias and prescaler benches, and one start-up run at

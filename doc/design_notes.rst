@@ -83,10 +83,38 @@ Bank switch oxide above the supply at ff_cold
 ---------------------------------------------
 
 With the switch gates held at VDD, the on-switch gate to node voltage reached 2.06 V at
-ff_cold (1.98 V supply) in the normal bench, because the tank's common-mode ripple reaches the switch nodes
-through the MIMs and pulls them 0.12 V below VSS. Feeding each gate through 20 kohm lets it
-follow part of the ripple and brought the figure to 2.04 V. The row is still missed at
-ff_cold.
+ff_cold (1.98 V supply) in the normal bench. Feeding each gate through 20 kohm brought it to
+2.04 V. Most of the excess came at start-up. The tank common mode falls by about 0.17 V
+within 2 ns as the oscillation builds, and the step reaches the on nodes through the MIMs
+and pulls them 0.13 V below VSS, while the gate returns to VDD faster than the nodes do. In
+steady state the ripple at twice the frequency still moved the gate 20 mV above VDD. A gate
+that rests at VDD has the whole 1.98 V to its body, so any movement on top of it exceeds
+the limit.
+
+The second inverter of each code driver now runs from VON, 0.96 VDD from a res_high_po
+divider, and the gate resistor is 60 kohm. The gate then rides down with the nodes on the
+start-up step. The lower gate level cost about 5 % of on-state Q, which a ninth finger
+restores. The extra off-state capacitance took 1.2 fF from the step, so the unit MIM grew
+from 7.2 to 7.28 um, and the centring cap was cut from 23 to 15 fF to keep code 4 at
+2.440 GHz. The bank bench, whose common-mode step of 0.20 V is larger than the whole
+circuit's, gives 1.94 V at ff_cold, and the normal bench gives 1.93 V.
+
+The off nodes rested below VDD/2, because the 2 um pfet that drives BN carries the node
+dividers of every off unit (10 kohm in all on bit 2). An 8 um pfet raises the lowest off
+node at ss_hot from 0.22 to 0.27 V in the bank bench. The switch's pd and ps had been given
+as 12.9 um, against about 48 um for its strips. The corrected figures add about 2 fF at
+code 0.
+
+Bank Q from .ac depends on a numerical offset
+---------------------------------------------
+
+The .ac Q of one unit at ss_cold jumped between 55 and 66 as the gate level moved by 10 mV.
+The on switch rests at zero drain-source voltage, and the sign of a 1e-14 V offset between
+its nodes decides which node the model treats as the drain. Its 40/60 charge partition
+(xpart = 0) then gives a different loss for each sign. The bank bench therefore takes q_on
+from the fundamental of the pin current over 73 cycles of a code 7 transient, where the
+switch swings both ways. Small-signal runs of the whole circuit, such as the core bench, can
+carry the same uncertainty in the bank's share of the tank loss.
 
 Loop gain short at ss_hot
 -------------------------
@@ -111,3 +139,79 @@ same samples showed every tap 8 % low in that sample (VB3 at 1.37 V against 1.50
 with 8 % less supply current, so the spread comes from the constant-gm reference, whose
 current moves with the threshold mismatch of its core pair over only 97 mV across its
 resistor.
+
+Kvco ratio 3.5 at the slow corners with the wells on VCTRL
+-----------------------------------------------------------
+
+With the wells on VCTRL the top tap had to sit near 1.5 V at 27 C and higher when hot, which
+a 1.62 V supply cannot give, and the lowest-tap pair inverted inside the range when hot. The
+resonator now has its gates on VCTRL through Rb and its tied source, drain and n-well on the
+ladder taps, so no tap has to exceed the control range and Kvco is negative. With ideal tap
+sources the first transistor trial of this orientation (2.7 nH, schematic, pairs of 12, 4 and
+5 units) gave a ratio of 1.18 at tt, 1.19 at ss_cold, 1.15 at ss_hot and 1.28 at ff_cold.
+
+Tuning fit put the lowest tap below ground
+------------------------------------------
+
+The first run of tools/tuning_fit.py, with no bounds, chose a lowest tap of 0.158 V at 27 C,
+which is -9 mV at 125 C, and an oxide of 1.99 V at ss_hot. The fit now refuses a lowest tap
+under 50 mV at 125 C, a top tap over 1.42 V at -40 C and an oxide within 50 mV of the limit.
+
+Frequency still moving 45 ns after a control step
+-------------------------------------------------
+
+A trial sweep with 100 ns after start and 45 ns after each step had window halves 0.05 to
+0.2 % apart. The control node settles with a time constant of about 28 ns at tt (the 1 kohm
+source with 2 pF, and six gates of Cc + Cv behind Rb), and about 40 ns at ss_hot with the
+larger array. The benches wait 200 ns after start and 120 ns after each step.
+
+Band spread wider than the bank's reach
+---------------------------------------
+
+At code 4 and 0.9 V the trial put ss_cold 114 MHz above tt and ff devices at 125 C and 1.62 V
+139 MHz below it, so a 40 MHz step could not reach the band at both ends with a code to
+spare. The unit MIM is now 9.4 um a side with a 12-finger switch, about 44 MHz a step at tt
+and 50 MHz at the slow corners.
+
+Drawn blocks filled the tank
+----------------------------
+
+The extracted core adds about 150 fF across the tank (TP-TN 92 fF inside the rows, and the
+tail and substrate) and the extracted varactor about 107 fF (mostly gate to tap), so with the
+larger bank code 4 at tt fell to 2.388 GHz at 2.2 nH. At 2.1 nH the lower tank resistance
+took the loop gain at ss_hot to 2.40. Raising the bias reference's tail sink from four to 6.5
+units brought it back but slowed the bias start-up at ss_hot to 49.2 ns, so the reference
+stays at four units and the core's tail mirror carries the ratio instead. The drawn bank
+then added about 90 fF at code 4 and took code 4 at tt to 2.405 GHz at 2.05 nH.
+
+Frequency falls with the tank amplitude
+---------------------------------------
+
+In the normal bench at tt, 2.05 nH, the tail at 3.45 mA gave 2.4489 GHz and 1930 mVpp on the
+tank, and at 4.6 mA it gave 2.4046 GHz and 2265 mVpp, about -0.13 MHz per mV of swing. The
+pairs and the core see a larger large-signal capacitance at the larger swing. The coil is
+now 1.97 nH and the tail mirror 49:1 (4.9 mA at tt), which puts code 4 at tt at 2.4445 GHz
+with a loop gain of 2.70 at ss_hot. The same sensitivity moves the frequency with the tail
+current over process and temperature, which widens the band spread that the bank must
+reach.
+
+Extracted whole-circuit runs too slow
+-------------------------------------
+
+Magic writes every finger as its own device, so the extracted core and varactor held about
+960 MOS instances against 60 in the schematic, and a 950 ns trim transient did not finish in
+15 minutes. tools/merge_fingers.py folds the parallel fingers of each device back into the
+schematic's own instances and keeps every extracted capacitor, and the configuration
+simulates that netlist. The same transient then runs in about 3 minutes.
+
+Frozen code drifts more than the tuning range
+---------------------------------------------
+
+At a fixed code the frequency falls about 1.2 to 1.6 MHz/K (tt, code 4, 0.8 V: 2.635 GHz at
+-40 C, 2.526 GHz at 27 C and 2.406 GHz at 125 C in the 2.7 nH trial), about 120 MHz either
+way, while each side of 0.9 V covers about 80 MHz. With the taps tracking the C-V knee the
+varactor array itself is flat within 3 fF over temperature in the fit, and the core's
+operating-point capacitance alone moves by 55 to 62 fF. Moving the taps' temperature
+coefficient away from the knee shifts the whole curve along VCTRL by about 19 MHz per 0.1 V,
+so it cannot absorb the drift without moving the curve out of the range. The frozen-trim rows
+stay listed with their figures.

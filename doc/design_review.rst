@@ -5,7 +5,9 @@ The plan was read against the specification apart from its design, one kind of f
 a time, by working concrete cases by hand (headroom, range, stability and start-up at the
 worst corner, budgets and run time). Nothing was simulated in the review itself. The table
 keeps each finding with its fix and the run that covers it. A second reading of the plan
-gave rows 14 to 18. The fix column says where each one stands in the schematic of today.
+gave rows 14 to 18. The fix column says where each one stands today. Rows 19 to 23 review
+the move of VCTRL to the varactor gates, and rows 24 to 32 the tank budget that the drawn
+blocks forced.
 
 .. list-table::
    :header-rows: 1
@@ -21,29 +23,32 @@ gave rows 14 to 18. The fix column says where each one stands in the schematic o
        pfet_01v8 knee drifts with temperature. Three fixed taps then give a Kvco ratio of
        about 1.8 at the worst corner.
      - high
-     - The ladder is fed from jacl_bias. Its current comes from a constant-gm reference, so
-       the top tap rises with temperature (+2.2 mV/K in the bias bench) in the same sense as
-       the knee (about +1.5 mV/K in the C-V table). Matching the two, and the fall of the
-       current at ss, are still open.
-     - kvco_ratio at every corner; C-V table at -40, 27 and 125 C
+     - The wells now sit on the taps of jacl_ladder, a reference of its own. A pnp emitter
+       anchor that falls 1.7 mV/K sets the base of every tap, and a bandgap-style current
+       through res_high_po sets the offsets, so the spacing holds over supply, process and
+       the resistor corner (ladder bench).
+     - kvco_ratio at every corner; ladder bench; C-V table at ss, tt and ff, -40, 27 and
+       125 C
    * - 2
      - The tied pfet's C-V is U-shaped. A pair whose flat region is narrower than the control
        range plus its gate swing reverses slope inside the range when hot.
      - high
-     - All three pairs use the accumulation knee with L = 0.5 um. The margin to the
-       inversion edge at ss_hot is not met yet (see row 16).
-     - C-V table from -1.6 to +0.6 V; kvco_ratio at ss_hot
+     - All three pairs use the accumulation knee with L = 0.5 um, and the gates sit on
+       VCTRL, so the inversion edge of the top-tap pair acts below the range (rows 19 to 23).
+     - kvco_ratio at ss_hot; foldback
    * - 3
      - Kvco is (f/2C) dC/dV, so a flat dC/dV over the band already gives a ratio of 1.2.
      - high
-     - Pair sizes were set on the whole circuit for flat df/dV, not flat dC/dV.
+     - tools/tuning_fit.py chooses the taps, pair weights and Cc for flat df/dV from the
+       C-V table, and the pairs were then checked on the whole circuit.
      - kvco_ratio_stretch at tt; kvco_ratio
    * - 4
      - At ss, -40 C and 1.62 V the lvt thresholds leave no headroom for the tail, which drops
        into triode and lowers the loop gain.
      - high
      - NMOS pair at L = 0.3 um, PMOS pair with its n-well on the tail node, tail at
-       1.25 uA/um. The tail Vds and the loop gain are printed at every corner.
+       1.25 uA/um. The tail Vds and the loop gain are printed at every corner. The tail now
+       runs at 4.9 mA for the 1.97 nH coil (row 24).
      - core bench (loop_gain, tail_vds_mv); startup at ss_cold
    * - 5
      - A tail reference made from VDD minus a Vsg gives half the current at ss_cold and 1.4
@@ -70,8 +75,8 @@ gave rows 14 to 18. The fix column says where each one stands in the schematic o
      - The lvt pairs are wide, and the core capacitance exceeds the first split of the tank
        budget, which pulls code 4 below the band.
      - medium
-     - 2.7 nH coil, core capacitance taken from the whole circuit, fixed centring cap sized
-       last.
+     - The core is drawn and simulated extracted. The coil is 1.97 nH (row 24) and the
+       centring cap is sized last.
      - function_typical
    * - 9
      - The core's large-signal capacitance differs from its operating-point value and moves
@@ -90,14 +95,16 @@ gave rows 14 to 18. The fix column says where each one stands in the schematic o
      - Above about 1.5 V of control the lowest pair reaches inversion and the frequency
        falls, so a loop that passes the peak is pumped to the rail.
      - medium
-     - The trim bench sweeps on to VDD and prints the control voltage of the peak. The
-       synthesizer must clamp VCTRL below it (see row 17).
-     - tuning_peak
+     - Superseded by the move of VCTRL to the gates: every pair saturates in accumulation
+       at the top of the range, and the fold-back now lies below it (row 23).
+     - foldback
    * - 12
      - Off bank switch nodes held at VDD swing above the supply across the off switch oxide.
      - medium
-     - Off switch nodes are held at VDD/2 through res_high_po dividers driven from the code.
-     - oxide_stress at every corner
+     - Off switch nodes are held at VDD/2 through res_high_po dividers driven from the
+       code. The on gates are driven from 0.96 VDD through 60 kohm, so that the gate follows
+       the start-up common-mode step.
+     - oxide_stress at every corner; bank_oxide
    * - 13
      - At cap high the band step grows to 47 MHz, so each side of 0.9 V needs 65 MHz after
        trim.
@@ -108,30 +115,32 @@ gave rows 14 to 18. The fix column says where each one stands in the schematic o
      - A part is trimmed once at one temperature, but the trim bench trims again at each
        corner, so drift after trim is never seen.
      - high
-     - Not built yet. A fixed-code run (trim at tt, then the same code at the temperature and
-       supply extremes) is needed.
-     - pending row trim_frozen
+     - The frozen bench trims each process at 27 C and 1.8 V, keeps the code and sweeps at
+       the corner. A frozen code drifts about -1.3 MHz/K, more than the tuning range holds
+       (row 32), so frozen_fmin and frozen_fmax stand in signoff/pending.
+     - frozen_fmin and frozen_fmax (pending)
    * - 15
      - The reference noise moves all three taps together through the whole Kvco, and alone
        can reach the phase-noise limit.
      - high
-     - The ILAD mirror gate is filtered at about 2 kHz (4 Mohm, 18 pF). The bias bench
-       prints the tap noise (10.6 nV/sqrt(Hz) at 1 MHz at tt). The model must add it.
-     - bias bench ilad_noise_nv; phase_noise (pending)
+     - The ladder bench prints the common tap noise at 1 MHz with its budget and the
+       thermal noise of one Rb. The common noise is over its budget (row 31). The model must
+       add it (pending).
+     - ladder bench tap_noise_nv and tap_noise_budget_nv; phase_noise (pending)
    * - 16
      - With a 0.85 V tank swing the low-tap pair sees its gate reach the inversion edge at
        1.4 V control, more so when hot.
      - high
-     - Open. The schematic keeps the low tap at 0.7 V, so the edge is inside the range at
-       ss_hot. The C-V table shows the inversion edge near -0.8 V at 125 C.
-     - kvco_ratio at ss_hot (pending)
+     - Closed by the move of VCTRL to the gates. The top-tap pair's inversion edge now acts
+       below 0.4 V of control.
+     - kvco_ratio at ss_hot; foldback
    * - 17
      - With VCTRL at VDD at power-up, the frequency can sit past the tuning peak and the loop
        drives VCTRL further up, so it never locks.
      - medium
-     - The port table states that VCTRL must be clamped below the tuning peak, power-up
-       included. The peak is printed at every corner.
-     - tuning_peak
+     - Replaced by row 23. The port table states the 0 to 1.6 V range that the
+       synthesizer must clamp, and f at 0 V lies above the band.
+     - foldback
    * - 18
      - The counter can miss the TEST edge when CLK_REF stops between measurements, and it
        counts before the oscillator runs when TEST rises before EN.
@@ -140,3 +149,136 @@ gave rows 14 to 18. The fix column says where each one stands in the schematic o
        and released synchronously to CLK_REF, with the settling wait counted from the
        release.
      - counter bench (pending)
+
+Resonator change
+----------------
+
+A reviewer who had no part in the change read the move of VCTRL to the varactor gates (wells
+on the ladder taps) against the specification and the first schematic, and worked each case
+by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - With VCTRL at 1.98 V the lowest-tap pair has 1.88 V from gate to well, and its 0.35 V
+       gate swing takes the oxide to 2.23 V.
+     - high
+     - VCTRL is allowed 0 to 1.6 V, and the synthesizer clamps it there. The trim sweep runs
+       from 1.6 V down to 0 V and reports the largest gate-to-well voltage.
+     - oxide_stress_tuning at every corner
+   * - 20
+     - One string fed by one current scales every tap together, but each tap must shift by
+       the same -1.7 mV/K, and VB1 would have to go below VSS at 125 C.
+     - high
+     - jacl_ladder sets the spacing with a temperature-stable current through res_high_po and
+       stands the string on a pnp emitter anchor. VB1 is 0.225 V at 27 C and stays above
+       40 mV at 125 C.
+     - kvco_ratio at every corner; ladder bench; the crossings
+   * - 21
+     - A code trimmed at 27 C and 1.8 V can sit half a step low, and the drift of a frozen
+       code over temperature and supply then takes f(0.4 V) below 2.4835 GHz.
+     - high
+     - The drift is larger than this review expected (row 32), so the frozen-trim rows are
+       not met.
+     - frozen_fmin and frozen_fmax (pending)
+   * - 22
+     - VCTRL drives six gates of Cc + Cv behind Rb, which the loop filter's last capacitor must
+       count.
+     - medium
+     - The port table gives the load (about 19 pF behind 0.7 kohm). The benches wait 200 ns
+       after start and 120 ns after each step.
+     - settling check of every whole-circuit bench
+   * - 23
+     - The ratio and the peak row assumed a rising curve, and nothing measured the fold-back
+       that now lies below the range.
+     - medium
+     - The ratio is taken on the slope's magnitude and fails on a mixed sign (tests on falling
+       curves in both orders). The foldback row holds f at 0 V control above 2.4835 GHz in
+       the trimmed band.
+     - kvco_ratio; foldback; tests/test_measure.py
+
+Tank budget change
+------------------
+
+The drawn core and varactor added about 250 fF across the tank, and the band step had to
+grow to hold the spread of the corners. The change to the coil, the tail current and the
+bank was reviewed by a reader with no part in it, who worked each case by hand from the kit's
+tables and the whole-circuit figures. The review was given a 2.4 nH coil and a 2.8 mA tail,
+and its findings, with the drawn bank and the amplitude's pull on the frequency, moved the
+design to 1.97 nH and 4.9 mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 24
+     - With the larger band unit and the drawn core, band code 4 at tt falls to about
+       2.30 GHz at 2.4 nH, outside the band.
+     - high
+     - The unit is sized by area (9.4 um side, 12 switch fingers), the coil is 1.97 nH and the
+       centring cap is at its smallest. Code 4 at tt lands at 2.4445 GHz in the normal bench.
+     - function_typical; normal at tt
+   * - 25
+     - At ff devices, 125 C and 1.62 V even code 0 could not reach 2.442 GHz with less room in
+       the tank.
+     - high
+     - The lower coil leaves code 0 above 2.442 GHz there, so the trim picks a code of 1 or
+       more.
+     - the crossings; trim at every corner
+   * - 26
+     - Half a larger step eats the tuning margin on each side of 0.9 V.
+     - medium
+     - The step is held near 44 MHz at tt, and each side of 0.9 V covers about 80 MHz, so
+       41.5 MHz plus half a step fits at every corner.
+     - band_low and band_high
+   * - 27
+     - The loop gain at ss_hot falls below 2.5 with the lower coil, because gm grows only as
+       about I^0.6.
+     - medium
+     - The tail mirror goes from 25:1 to 49:1 (4.9 mA at tt), with the bias reference left at
+       four units so that its start-up is not slowed. The loop gain at ss_hot is 2.70.
+     - core_loop_gain at ss_hot; bias_startup
+   * - 28
+     - The code-7 window at ss_hot holds fewer than 20 cycles in a 10 ns half.
+     - medium
+     - Each half of the trim window is now 12 ns.
+     - trim at ss_hot
+   * - 29
+     - The new reference has no start-up row, and a tap that rises slowly with VCTRL at 1.6 V
+       could stress the low-tap pair at start.
+     - medium
+     - jacl_ladder has a start-up kick and reaches its taps within about 0.8 us of EN, and the
+       trim sweep starts with VCTRL at 1.6 V, so its oxide figure includes the start.
+     - ladder bench settle_ns; oxide_stress_tuning
+   * - 30
+     - The VCTRL load in the port table is too small (17.7 pF at cap high, not 12.7 pF).
+     - low
+     - Port table corrected, waits taken from 40 ns.
+     - settling check of every whole-circuit bench
+   * - 31
+     - The tap resistance and bypass are not sized for noise, and the taps alone could reach
+       -107 dBc/Hz at 1 MHz.
+     - low
+     - Open. A 0.8 Mohm filter at each pin met the budget but let every well follow the VCTRL
+       steps for microseconds, which halved Kvco. The pins now have 5 kohm and about 2 pF, and
+       the common noise is printed against its budget.
+     - ladder bench tap_noise_nv; phase_noise (pending)
+   * - 32
+     - The frozen-trim figures given to the review came from two different trials, and the
+       frozen rows would block a release.
+     - low
+     - The drift was measured again on the design as built (frozen bench) and the frozen rows
+       stay listed with their figures and attempts.
+     - frozen bench

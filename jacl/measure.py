@@ -125,7 +125,9 @@ def envelope_t90(time, value, start, final_cycles=20, fraction=0.9):
 
 
 def kvco_ratio(control, freq):
-    """Largest over smallest tuning slope between successive control points."""
+    """Largest over smallest tuning slope magnitude between successive control points.
+
+    Every step must have the same sign, so a fold-back inside the range fails."""
     control = np.asarray(control, dtype=float)
     freq = np.asarray(freq, dtype=float)
     if control.shape != freq.shape or len(control) < 3:
@@ -134,9 +136,10 @@ def kvco_ratio(control, freq):
     if np.any(step <= 0):
         raise MeasureError("control points must rise")
     slope = np.diff(freq) / step
-    if np.any(slope <= 0):
-        raise MeasureError(f"tuning slope not positive everywhere: {slope}")
-    return float(slope.max() / slope.min()), slope
+    if not (np.all(slope < 0) or np.all(slope > 0)):
+        raise MeasureError(f"tuning slope changes sign or is flat inside the range: {slope}")
+    magnitude = np.abs(slope)
+    return float(magnitude.max() / magnitude.min()), slope
 
 
 def nearest_code(codes, freqs, target):

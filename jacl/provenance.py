@@ -1,11 +1,16 @@
 import os
 import re
+import tomllib
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "jacl.toml"
 
 LEAF_CELLS = ("jacl_bias", "jacl_core", "jacl_varactor", "jacl_ladder", "jacl_bank",
               "jacl_buffer", "jacl_prescaler", "jacl_coil")
 IDEAL_ALLOWED = {"jacl_coil"}      # the PDK has no inductor model
 IDEAL_ELEMENTS = "RCLVIEFGHBKSWAT"
+PARASITIC = "C"                    # wiring capacitance of an extracted cell
 
 
 class ProvenanceError(RuntimeError):
@@ -48,20 +53,38 @@ def subcircuits(text):
     return bodies
 
 
-def check_cells(text, cells=LEAF_CELLS):
-    """Every leaf is defined, and holds only kit devices or our own subcircuits."""
+def drawn_cells(config=CONFIG):
+    """Cells that the sign-off configuration simulates from their layout."""
+    data = tomllib.loads(Path(config).read_text())
+    return tuple(sorted(cell["name"] for cell in data.get("cell", []) if cell.get("layout")))
+
+
+def extracted_cells(text):
+    """Cells that the netlist marks as extracted."""
+    return {match.group(1).lower()
+            for match in re.finditer(r"^\*\s*(\S+), extracted by ", text, re.MULTILINE)}
+
+
+def check_cells(text, cells=LEAF_CELLS, drawn=()):
+    """Every leaf is defined, holds only kit devices or our own subcircuits, and every drawn
+    leaf is its extraction, whose wiring capacitors are the only ideal elements allowed."""
     bodies = subcircuits(text)
+    extracted = extracted_cells(text)
     for cell in cells:
         if cell not in bodies:
             raise ProvenanceError(f"cell {cell} is not in the netlist")
         if not bodies[cell]:
             raise ProvenanceError(f"cell {cell} is empty")
+        if cell in drawn and cell not in extracted:
+            raise ProvenanceError(f"cell {cell} is drawn but the netlist holds its schematic")
     for name, body in bodies.items():
         if name in IDEAL_ALLOWED:
             continue
         devices = 0
         for words in body:
             element = words[0][0].upper()
+            if element == PARASITIC and name in extracted:
+                continue
             if element in IDEAL_ELEMENTS:
                 raise ProvenanceError(f"{name} holds an ideal element: {' '.join(words)[:80]}")
             if element == "M":
@@ -88,7 +111,7 @@ def check_deck_corner(text, corner):
         raise ProvenanceError(f"the deck temperature {temps} is not {corner['temp']} C")
 
 
-def check_run(directory=None, environ=os.environ, deck="run.sp", cells=LEAF_CELLS):
+def check_run(directory=None, environ=os.environ, deck="run.sp", cells=LEAF_CELLS, drawn=None):
     """Raise unless the run in directory is at its corner, on every block's transistors."""
     directory = Path(directory or environ.get("SIGNOFF_DIR", ""))
     corner = corner_from_environment(environ)
@@ -102,5 +125,5 @@ def check_run(directory=None, environ=os.environ, deck="run.sp", cells=LEAF_CELL
         if not path.is_file():
             raise ProvenanceError(f"{path} is missing")
     check_deck_corner(header.read_text(), corner)
-    check_cells(netlist.read_text(), cells)
+    check_cells(netlist.read_text(), cells, drawn_cells() if drawn is None else drawn)
     return corner

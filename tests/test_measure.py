@@ -98,9 +98,29 @@ def test_kvco_ratio_known_answer_both_orders():
     assert measure.kvco_ratio(control, swapped)[0] == pytest.approx(3.0)
 
 
-def test_kvco_ratio_rejects_negative_slope_and_bad_input():
-    with pytest.raises(measure.MeasureError, match="not positive"):
+def test_kvco_ratio_falling_curve_both_orders():
+    control = [0.4, 0.6, 0.8, 1.0]
+    falling = [2.52e9, 2.48e9, 2.42e9, 2.40e9]   # slopes -200, -300, -100 MHz/V
+    ratio, slope = measure.kvco_ratio(control, falling)
+    assert ratio == pytest.approx(3.0)
+    assert slope == pytest.approx([-200e6, -300e6, -100e6])
+    swapped = [2.52e9, 2.50e9, 2.44e9, 2.40e9]   # slopes -100, -300, -200 MHz/V
+    assert measure.kvco_ratio(control, swapped)[0] == pytest.approx(3.0)
+
+
+def test_kvco_ratio_not_fooled_by_a_factor_of_two():
+    control = [0.4, 0.6, 0.8]
+    assert measure.kvco_ratio(control, [2.50e9, 2.46e9, 2.44e9])[0] == pytest.approx(2.0)
+    assert measure.kvco_ratio(control, [2.50e9, 2.48e9, 2.44e9])[0] == pytest.approx(2.0)
+
+
+def test_kvco_ratio_rejects_mixed_sign_and_bad_input():
+    with pytest.raises(measure.MeasureError, match="changes sign"):
         measure.kvco_ratio([0.4, 0.6, 0.8], [2.40e9, 2.45e9, 2.44e9])
+    with pytest.raises(measure.MeasureError, match="changes sign"):
+        measure.kvco_ratio([0.4, 0.6, 0.8], [2.45e9, 2.40e9, 2.44e9])
+    with pytest.raises(measure.MeasureError, match="changes sign"):
+        measure.kvco_ratio([0.4, 0.6, 0.8], [2.45e9, 2.45e9, 2.44e9])
     with pytest.raises(measure.MeasureError):
         measure.kvco_ratio([0.4, 0.6], [2.40e9, 2.45e9, 2.5e9])
     with pytest.raises(measure.MeasureError):

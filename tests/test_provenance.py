@@ -68,4 +68,35 @@ def test_m_on_own_subcircuit_fails():
 def test_check_run_for_one_block(tmp_path):
     (tmp_path / "run.sp").write_text(".include x/corners/ss.spice\n.temp -40\n")
     (tmp_path / "cells.spice").write_text(GOOD)
-    assert provenance.check_run(tmp_path, environ=ENVIRON, cells=("jacl_core",))["corner"] == "ss_cold"
+    assert provenance.check_run(tmp_path, environ=ENVIRON, cells=("jacl_core",), drawn=())["corner"] == "ss_cold"
+    with pytest.raises(provenance.ProvenanceError, match="drawn"):
+        provenance.check_run(tmp_path, environ=ENVIRON, cells=("jacl_core",))
+
+
+EXTRACTED = """* jacl_core, extracted by the project
+* jacl_core
+.subckt jacl_core VDD VSS ITAIL TP TN
+XM0_0 tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=140 l=0.3 nf=28
+Cw0 TP TN 9.2e-14
+.ends jacl_core
+"""
+
+
+def test_extracted_cell_may_hold_wiring_capacitors():
+    assert provenance.check_cells(EXTRACTED, cells=("jacl_core",), drawn=("jacl_core",)) == ["jacl_core"]
+
+
+def test_schematic_of_a_drawn_cell_fails():
+    schematic = EXTRACTED.replace("* jacl_core, extracted by the project\n", "").replace("Cw0 TP TN 9.2e-14\n", "")
+    with pytest.raises(provenance.ProvenanceError, match="drawn"):
+        provenance.check_cells(schematic, cells=("jacl_core",), drawn=("jacl_core",))
+
+
+def test_capacitor_in_a_schematic_cell_fails():
+    schematic = EXTRACTED.replace("* jacl_core, extracted by the project\n", "")
+    with pytest.raises(provenance.ProvenanceError, match="ideal element"):
+        provenance.check_cells(schematic, cells=("jacl_core",))
+
+
+def test_drawn_cells_come_from_the_configuration():
+    assert "jacl_core" in provenance.drawn_cells()

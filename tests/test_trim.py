@@ -38,3 +38,49 @@ def test_deck_drives_the_code_bits(monkeypatch):
     assert "PWL(0 0 " in lines["Vb1"] and lines["Vb1"].rstrip().endswith(" 1.8)")
     assert "PWL(0 1.8 " in lines["Vb0"] and lines["Vb0"].rstrip().endswith(" 0)")
     assert len(spans) == 2
+
+
+HEADER = """* ss
+.include /kit/corners/ss.spice
+.option seed=1
+.temp -40
+.param vdd=1.62
+"""
+
+
+def test_room_header_moves_temperature_and_supply_only(tmp_path, monkeypatch):
+    source = tmp_path / "header.spice"
+    source.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(source))
+    text = trim.room_header(tmp_path).read_text()
+    assert ".temp 27\n" in text and ".temp -40" not in text
+    assert ".param vdd=1.8\n" in text and "1.62" not in text
+    assert "corners/ss.spice" in text and ".option seed=1" in text
+
+
+def test_room_header_without_temperature_fails(tmp_path, monkeypatch):
+    source = tmp_path / "header.spice"
+    source.write_text(HEADER.replace(".temp -40\n", ""))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(source))
+    with pytest.raises(trim.measure.MeasureError):
+        trim.room_header(tmp_path)
+
+
+def test_sweep_deck_measures_every_varactor_gate(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text, _ = trim.deck("sweep", [4], [0.0, 1.6], 1.8, oxide=True)
+    for side in "pn":
+        for pair in (1, 2, 3):
+            assert f"v(xdut.xvar.g{side}{pair}) - v(xdut.vb{pair})" in text
+    assert "oxide.txt" in text
+
+
+def test_read_oxide_missing_and_garbled(tmp_path):
+    with pytest.raises(trim.measure.MeasureError):
+        trim.read_oxide(tmp_path / "oxide.txt")
+    (tmp_path / "oxide.txt").write_text("oxide\n")
+    with pytest.raises(trim.measure.MeasureError):
+        trim.read_oxide(tmp_path / "oxide.txt")
+    (tmp_path / "oxide.txt").write_text("oxide 1.874\n")
+    assert trim.read_oxide(tmp_path / "oxide.txt") == pytest.approx(1.874)

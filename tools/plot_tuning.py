@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-CONTROLS = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6]
+CONTROLS = [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6]
 
 
 def figures(path):
@@ -41,9 +41,9 @@ def main():
         axis.legend(fontsize=7)
     tuning.set_xlabel("VCTRL (V)")
     tuning.set_ylabel("frequency (GHz)")
-    tuning.set_title("trimmed band, schematic")
+    tuning.set_title("trimmed band, drawn blocks extracted")
     bank.set_xlabel("band code at 0.9 V")
-    bank.set_title("band codes, schematic")
+    bank.set_title("band codes, drawn blocks extracted")
     figure.tight_layout()
     figure.savefig(args.out)
     return 0

@@ -22,9 +22,11 @@ DEVICES = [
 ]
 GMID_CORNERS = [("tt", 27), ("ss", -40)]
 CV_TEMPS = [-40, 27, 125]
+CV_PROCESSES = ["ss", "tt", "ff"]
 CV_WIDTH = 10.0
 CV_LENGTH = 0.5
 CV_FREQ = 2.442e9
+CV_START, CV_STEP, CV_POINTS = -1.8, 0.05, 77   # -1.8 to +2.0 V gate to well
 Q_DEVICES = [(20.0, 8), (330.0, 66)]   # one varactor unit, and one pair side as a single device
 WIDTH = 10.0  # um, two fingers; tables are per um of width
 
@@ -79,10 +81,10 @@ wrdata out.txt vgs gm gds cgg current
                             gm[keep] / np.maximum(gds[keep], 1e-12), cgg[keep] / WIDTH])
 
 
-def cv_table(temp, width=CV_WIDTH, fingers=2):
+def cv_table(temp, width=CV_WIDTH, fingers=2, process="tt"):
     """Gate to well voltage, capacitance and Q of a tied pfet_01v8 at CV_FREQ."""
     deck = f"""C-V of a tied pfet_01v8 varactor
-.lib {LIBRARY} tt
+.lib {LIBRARY} {process}
 .temp {temp}
 .param vg=0
 Vg g 0 dc {{vg}} ac 1
@@ -90,8 +92,8 @@ Vw w 0 dc 0
 XM w g w w sky130_fd_pr__pfet_01v8 w={width} l={CV_LENGTH} {junctions(width, fingers)}
 .control
 let step = 0
-while step < 45
-  let v = -1.6 + step * 0.05
+while step < {CV_POINTS}
+  let v = {CV_START} + step * {CV_STEP}
   alterparam vg = $&v
   reset
   ac lin 1 {CV_FREQ} {CV_FREQ}
@@ -105,8 +107,8 @@ end
 """
     out = run_ngspice(deck)
     points = [line.split()[1:4] for line in out.splitlines() if line.startswith("CV ")]
-    if len(points) != 45:
-        raise RuntimeError(f"C-V run at {temp} C gave {len(points)} points, not 45")
+    if len(points) != CV_POINTS:
+        raise RuntimeError(f"C-V run at {process}, {temp} C gave {len(points)} points, not {CV_POINTS}")
     table = np.array(points, dtype=float)
     table[:, 1:] = np.abs(table[:, 1:])
     quality = 2 * np.pi * CV_FREQ * table[:, 1] / np.maximum(table[:, 2], 1e-18)
@@ -156,12 +158,13 @@ def main():
                         ["vgs_v", "id_a_per_um", "gm_id_per_v", "gm_gds", "cgg_f_per_um"], data)
 
     # VARACTOR C-V
-    cv = {temp: cv_table(temp) for temp in CV_TEMPS}
-    merged = np.column_stack([cv[CV_TEMPS[0]][:, 0]] + [cv[t][:, 1] for t in CV_TEMPS])
+    cv = {(process, temp): cv_table(temp, process=process)
+          for process in CV_PROCESSES for temp in CV_TEMPS}
+    merged = np.column_stack([cv["tt", CV_TEMPS[0]][:, 0]] + [table[:, 1] for table in cv.values()])
     write_table(out / "cv_varactor.txt",
-                f"tied pfet_01v8 w={CV_WIDTH} l={CV_LENGTH} um at tt, {CV_FREQ / 1e9:g} GHz, "
+                f"tied pfet_01v8 w={CV_WIDTH} l={CV_LENGTH} um, {CV_FREQ / 1e9:g} GHz, "
                 "gate to well voltage against capacitance",
-                ["vgw_v"] + [f"c_f_{t}C" for t in CV_TEMPS], merged)
+                ["vgw_v"] + [f"c_f_{process}_{temp}C" for process, temp in cv], merged)
 
     # VARACTOR Q
     # the model's body network is fixed per instance, so Q falls with the width of one device
@@ -195,8 +198,9 @@ def plot(out, gmid, cv):
     figure.savefig(out / "gmid.png")
 
     figure, axis = plt.subplots(figsize=(6, 4), dpi=90)
-    for temp, data in cv.items():
-        axis.plot(data[:, 0], data[:, 1] * 1e15, label=f"{temp} C")
+    for (process, temp), data in cv.items():
+        if process == "tt":
+            axis.plot(data[:, 0], data[:, 1] * 1e15, label=f"{temp} C")
     axis.set_xlabel("gate to well voltage (V)")
     axis.set_ylabel("C (fF)")
     axis.set_title(f"tied pfet_01v8 varactor, w={CV_WIDTH:g} l={CV_LENGTH:g} um, tt")

@@ -2,36 +2,42 @@
 
 JACL is a 2.4 GHz LC voltage-controlled oscillator hard macro in SKY130 (sky130A) for the
 synthesizer of an industrial wireless sensor node. Its distinguishing figure is a linear
-tuning gain. Three pfet_01v8 varactor pairs, with source, drain and n-well tied to VCTRL,
-are AC-coupled to the tank and biased at staggered taps of a res_high_po ladder, so that
-their C-V knees add to a nearly constant df/dV over 0.4 to 1.4 V of control. The ladder is
-fed from a supply-independent reference. A 3-bit MIM bank sets the band, a source-follower
-buffer drives the synthesizer's divider, and a test path (squarer, TSPC divide-by-16,
-counter) lets a tester measure the frequency and trim the band code.
+tuning gain. Three pfet_01v8 varactor pairs are AC-coupled to the tank, with their gates on
+VCTRL through res_high_po resistors and their tied source, drain and n-well on staggered taps
+of a res_high_po offset ladder, so that their C-V knees add to a nearly constant df/dV over
+0.4 to 1.4 V of control. Frequency falls as VCTRL rises (Kvco is negative). The taps come
+from a reference of their own that falls 1.7 mV/K with the varactor's knee and does not
+follow the supply. A 3-bit MIM bank sets the band, a source-follower buffer drives the
+synthesizer's divider, and a test path (squarer, TSPC divide-by-16, counter) lets a tester
+measure the frequency and trim the band code.
 
 ```
-   jacl_bias       constant-gm res_high_po reference with start-up, EN: feeds core, ladder, buffer, prescaler
-   jacl_core       PMOS tail, PMOS and NMOS lvt cross-coupled pairs, tail mirror        -> LP, LN
-   jacl_coil       2.7 nH lumped coil, Q = 8, outside the drawn core                   LP -- LN
-   jacl_varactor   three pairs of 20 um pfet_01v8 units, Cc and Rb each side, wells on VCTRL
-   jacl_ladder     res_high_po taps VB1..VB3 on 1.05 mA from jacl_bias
+   jacl_bias       constant-gm res_high_po reference with start-up, EN: feeds core, buffer, prescaler
+   jacl_core       PMOS tail, PMOS and NMOS lvt cross-coupled pairs, tail mirror (drawn) -> LP, LN
+   jacl_coil       1.97 nH lumped coil, Q = 8, outside the drawn core                    LP -- LN
+   jacl_varactor   three pairs of 20 um pfet_01v8 units, Cc and Rb each side (drawn)
+   jacl_ladder     taps VB1..VB3 from a pnp anchor and a bandgap-style current
    jacl_bank       B2..B0, binary switched cap_mim_m3_1, fixed centring cap
-   jacl_buffer     MIM coupling, divider bias, NMOS followers                          -> OUTP, OUTN
-   jacl_prescaler  split-gate squarer, four TSPC divide-by-2 stages, header on TEST   -> DIV
+   jacl_buffer     MIM coupling, divider bias, NMOS followers                            -> OUTP, OUTN
+   jacl_prescaler  split-gate squarer, four TSPC divide-by-2 stages, header on TEST     -> DIV
    jacl_counter    not built yet (SystemVerilog, sky130_fd_sc_hd)
 ```
 
 Every block is one file in `circuit/`. `circuit/jacl_vco.spice` is the top and
 `circuit/jacl_wires.spice` holds the estimated wire load of the blocks that are not drawn
 yet. `circuit/jacl_varactor.spice` is typed out by `tools/make_varactor.py`; the other
-circuit files are hand-written.
+circuit files are hand-written. The drawn blocks come from `layout/jacl_layout.py`, and the
+whole-circuit benches simulate their Magic extraction with each device's fingers folded back
+into the schematic's instances (`tools/merge_fingers.py`, `make extract`).
 
 ## Results
 
 The figures below are from the schematic with estimated wire loads, made by
 `signoff run signoff/jacl.toml`, at tt (1.8 V, 27 C) unless a corner is named. None is from
 an extracted layout yet, and the model is not built. `doc/datasheet.rst` gives every corner,
-and `signoff/pending` lists what is still missed.
+and `signoff/pending` lists what is still missed. The core and the varactor are drawn and
+signed off on their own by `signoff run signoff/jacl_core.toml` and
+`signoff run signoff/jacl_varactor.toml` (`doc/layout.rst`).
 
 | figure | value | limit | bench |
 |---|---|---|---|
@@ -58,6 +64,7 @@ On a fresh machine with the tools below, from the project's root:
 
     make sim      # typical whole-circuit bench: prints fosc_ghz, buffer_vpp_mv and power_mw
     make check    # builds the generated files, runs the tests, then signoff run on signoff/jacl.toml
+    make layout   # draws the core and the varactor into build/layout/
 
 `make check` is the project's test command and the one that CI runs through `.ci/run`. One
 bench at one corner is `make bench BENCH=trim CORNER=ss_cold`.
@@ -69,15 +76,16 @@ bench at one corner is `make bench BENCH=trim CORNER=ss_cold`.
   the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
   failed stands in `signoff/pending`.
 - ngspice 45, with the sky130A PDK under `$PDK_ROOT`.
-- Python 3 with NumPy and pytest (matplotlib only for the plots in `doc/tables`).
+- Python 3 with NumPy, pytest and gdstk (matplotlib only for the plots in `doc/tables`, and
+  the klayout module only for the layout plots in `doc`).
 
 ## Ports
 
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for analog and logic |
-| EN | in | CMOS | enables bias, core, ladder and buffer |
-| VCTRL | in | 0.4 to 1.4 V working | varactor control on n-well junctions only. Frequency rises with VCTRL up to a peak above 1.5 V and falls beyond it, so the synthesizer must clamp VCTRL below the peak, at power-up too |
+| EN | in | CMOS | enables bias, core, ladder and buffer. The ladder taps settle within about 0.8 us of EN (ladder bench) |
+| VCTRL | in | 0.4 to 1.4 V working, 0 to 1.6 V allowed | varactor gates through res_high_po only, about 19 pF behind 0.7 kohm with no DC load. Frequency falls as VCTRL rises. The synthesizer must clamp VCTRL to 0 to 1.6 V, because above that the lowest-tap pair's oxide passes 1.98 V. Below 0.4 V the curve folds back, but f at 0 V stays above 2.4835 GHz, so a loop that starts at 0 V climbs past the fold-back and locks |
 | B2 B1 B0 | in | CMOS | band code, 7 is the most capacitance (lowest frequency) |
 | TEST | in | CMOS | test mode: prescaler on |
 | LP, LN | analog | | tank nodes, to the lumped coil |
@@ -99,9 +107,10 @@ CLK_REF, RST_N, SDO and DONE belong to the counter, which is not built yet.
 | folder | contents |
 |---|---|
 | circuit/ | one subcircuit a block, and the top |
+| layout/ | the layout script of the drawn blocks |
 | benches/ | ngspice testbenches, their post-processing and the trim command |
 | jacl/ | waveform measurements and the run checks that every bench uses |
-| tests/ | tests of the measurement code (cases we write go in tests/cases/) |
-| tools/ | generators of the sizing tables and the varactor netlist |
+| tests/ | tests of the measurement code and the layout script (cases we write go in tests/cases/) |
+| tools/ | generators of the sizing tables, the varactor netlist and the layout plot |
 | doc/ | design review, design notes, sizing tables and plots |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
