@@ -1,17 +1,20 @@
 Continuous integration
 ======================
 
-``.ci/run`` installs pytest, NumPy and gdstk, then runs ``make check``: it types out the
-generated netlist and tables into ``build/gen``, draws the core and the varactor into
-``build/layout``, runs the tests in ``tests/``, prints ``signoff/pending`` and runs
+``.ci/run`` installs pytest, NumPy and gdstk, then runs ``make check``. It types out the
+generated netlist and tables into ``build/gen``, draws the core, the varactor and the bank
+into ``build/layout``, extracts them and folds their fingers into ``build/merged``
+(``make extract``), runs the tests in ``tests/``, prints ``signoff/pending`` and runs
 ``signoff run signoff/jacl.toml`` whole. It then runs every other configuration in
-``signoff/`` but the locked limits, which are ``signoff/jacl_core.toml`` and
-``signoff/jacl_varactor.toml`` for now (about 15 and 20 s). The run fails on SIGNOFF
+``signoff/`` but the locked limits, which are ``signoff/jacl_core.toml``,
+``signoff/jacl_varactor.toml`` and ``signoff/jacl_bank.toml``. The run fails on SIGNOFF
 FAIL. SIGNOFF OPEN, where every failure stands in ``signoff/pending``, passes.
 
-The sign-off run holds 9 trim runs (four corners and five mismatch samples at tt), four each
-of the normal, test-mode, core, bias and prescaler benches, and one start-up run at
-ss_cold. The trim bench is the long pole at about 9 minutes a run.
+The sign-off run holds 9 trim runs (four corners and five mismatch samples at tt), three
+frozen-trim runs, four each of the normal, test-mode, core, bias, ladder, bank, buffer and
+prescaler benches, one start-up run at ss_cold, and the planted fault's four core runs. The
+trim and frozen benches are the long pole: each runs two code transients side by side and a
+tuning sweep of about 1.9 us, 15 to 25 minutes a run when the machine is full.
 
 Wall time on 8 cores:
 
@@ -20,7 +23,9 @@ Wall time on 8 cores:
 
    * - run
      - wall time
-   * - ``signoff run signoff/jacl.toml`` in the work tree
-     - 17.6 min (116 CPU minutes)
-   * - ``.ci/run`` in a clean clone with an empty HOME (SIGNOFF OPEN, exit 0)
-     - 17.7 min (1062 s)
+   * - ``.ci/run`` in a clean clone with an empty HOME (SIGNOFF OPEN for jacl, SIGNOFF PASS
+       for the three drawn blocks, exit 0), before the ladder rows were added
+     - 50.8 min (3045 s)
+
+This is over the 30 minutes that CI aims at. The trim windows had to grow to four VCTRL
+time constants to settle (doc/design_notes.rst), and the frozen trim adds three runs.

@@ -215,3 +215,29 @@ operating-point capacitance alone moves by 55 to 62 fF. Moving the taps' tempera
 coefficient away from the knee shifts the whole curve along VCTRL by about 19 MHz per 0.1 V,
 so it cannot absorb the drift without moving the curve out of the range. The frozen-trim rows
 stay listed with their figures.
+
+Filtered ladder pins halved Kvco
+--------------------------------
+
+The first ladder with loop stability and noise met had a 0.8 Mohm, 2 pF filter at each pin
+(1.6 us). In the trim bench the Kvco ratio was 2.38 at tt and the trimmed band spanned only
+86 MHz from 0.4 to 1.4 V, because each well sits on 1 to 2.5 pF of gate capacitance and
+followed every VCTRL step by about half for microseconds. The pin feed is now 5 kohm, which
+recharges the wells within about 25 ns, and the common tap noise is back over its budget
+(signoff/pending).
+
+Start-up slowed by the wider tail
+---------------------------------
+
+With the tail mirror at 49:1 and L = 0.5 um the tail gate was about 10 pF, which the 67 uA
+of the bias reference at ss_cold slews only slowly, and the startup bench gave 107.8 ns at
+ss_cold. The tail and its diode are now at L = 0.25 um (51:1), which cuts the gate to about
+2.5 pF, and start-up takes 49.9 ns. The shorter devices give about 5 % less tail current
+than the ratio, and the loop gain at ss_hot is 2.65.
+
+Trim windows not settled after three time constants
+---------------------------------------------------
+
+With the larger array the VCTRL node settles with a time constant of about 44 ns, and after
+120 ns the two halves of a window still differed by 0.022 to 0.025 % at every corner. The
+trim bench now waits 180 ns after each step and 225 ns after the start.

@@ -47,8 +47,9 @@ blocks forced.
        into triode and lowers the loop gain.
      - high
      - NMOS pair at L = 0.3 um, PMOS pair with its n-well on the tail node, tail at
-       1.25 uA/um. The tail Vds and the loop gain are printed at every corner. The tail now
-       runs at 4.9 mA for the 1.97 nH coil (row 24).
+       2.5 uA/um and L = 0.25 um. The tail Vds and the loop gain are printed at every corner.
+       The tail now runs at about 4.4 mA for the 1.97 nH coil (row 27), with 184 mV across
+       it at ss_cold.
      - core bench (loop_gain, tail_vds_mv); startup at ss_cold
    * - 5
      - A tail reference made from VDD minus a Vsg gives half the current at ss_cold and 1.4
@@ -212,7 +213,7 @@ grow to hold the spread of the corners. The change to the coil, the tail current
 bank was reviewed by a reader with no part in it, who worked each case by hand from the kit's
 tables and the whole-circuit figures. The review was given a 2.4 nH coil and a 2.8 mA tail,
 and its findings, with the drawn bank and the amplitude's pull on the frequency, moved the
-design to 1.97 nH and 4.9 mA.
+design to 1.97 nH and a 51:1 tail mirror.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +229,7 @@ design to 1.97 nH and 4.9 mA.
        2.30 GHz at 2.4 nH, outside the band.
      - high
      - The unit is sized by area (9.4 um side, 12 switch fingers), the coil is 1.97 nH and the
-       centring cap is at its smallest. Code 4 at tt lands at 2.4445 GHz in the normal bench.
+       centring cap is at its smallest. Code 4 at tt lands at 2.447 GHz in the normal bench.
      - function_typical; normal at tt
    * - 25
      - At ff devices, 125 C and 1.62 V even code 0 could not reach 2.442 GHz with less room in
@@ -247,8 +248,9 @@ design to 1.97 nH and 4.9 mA.
      - The loop gain at ss_hot falls below 2.5 with the lower coil, because gm grows only as
        about I^0.6.
      - medium
-     - The tail mirror goes from 25:1 to 49:1 (4.9 mA at tt), with the bias reference left at
-       four units so that its start-up is not slowed. The loop gain at ss_hot is 2.70.
+     - The tail mirror goes from 25:1 to 51:1 at L = 0.25 um (4.4 mA at tt in the core bench),
+       with the bias reference left at four units so that its start-up is not slowed. The
+       loop gain at ss_hot is 2.65.
      - core_loop_gain at ss_hot; bias_startup
    * - 28
      - The code-7 window at ss_hot holds fewer than 20 cycles in a 10 ns half.

@@ -62,7 +62,11 @@ Pins
 Results
 -------
 
-From ``signoff run signoff/jacl_core.toml`` (SIGNOFF PASS). The block bench
+The tables below were read from ``signoff run signoff/jacl_core.toml`` (SIGNOFF PASS) on the
+first drawing, whose tail had 400 fingers at L = 0.5 um. The tail is now 408 fingers at
+L = 0.25 um and the pair rows are unchanged. The last ``.ci/run`` gives an area of
+4476 um2, 1235 fF of wiring capacitance and 13.78 mS as the worst negative conductance over
+the corners, again with SIGNOFF PASS. The block bench
 (``benches/core_block.sp``) puts the 1.97 nH coil of Q = 8 and 2.6 pF from each side to
 ground across TP and TN, and feeds ITAIL with 100 uA through an NMOS mirror. It prints the
 core's small-signal negative conductance at the resonance. The row asks for at least
@@ -215,7 +219,10 @@ Pins
 Results
 ~~~~~~~
 
-From ``signoff run signoff/jacl_varactor.toml`` (SIGNOFF PASS). The block bench
+The tables below were read from ``signoff run signoff/jacl_varactor.toml`` (SIGNOFF PASS) on
+the first drawing, with 12, 4 and 5 units a side. The pairs now have 14, 5 and 6. The last
+``.ci/run`` gives an area of 23588 um2, 1745 fF of wiring capacitance and a worst ratio of
+1.514 over the corners, again with SIGNOFF PASS. The block bench
 (``benches/varactor_block.sp``) holds the taps at 0.23, 0.87 and 1.14 V, drives a
 differential test current into TP and TN, and prints the differential capacitance between
 them at 2.442 GHz for 0.4 and 1.4 V control. The row asks for a ratio of at least 1.45. The
@@ -402,7 +409,8 @@ nets by name.
 Results
 ~~~~~~~
 
-From ``signoff run signoff/jacl_bank.toml`` (SIGNOFF PASS). The block bench
+From ``signoff run signoff/jacl_bank.toml`` (SIGNOFF PASS). The last ``.ci/run`` gives the
+same area and wiring capacitance and a worst q_on of 28.2 at ss_hot. The block bench
 (``benches/bank.sp``) drives TP and TN with 1.0 V differential at 2.442 GHz through
 10 ohm a side and steps the code. The row asks for an on-state Q of at least 20 at code 7,
 the usual budget for a switched tank capacitor, which keeps the bank's loss at full code

@@ -32,31 +32,35 @@ into the schematic's instances (`tools/merge_fingers.py`, `make extract`).
 
 ## Results
 
-The figures below are from the schematic with estimated wire loads, made by
-`signoff run signoff/jacl.toml`, at tt (1.8 V, 27 C) unless a corner is named. None is from
-an extracted layout yet, and the model is not built. `doc/datasheet.rst` gives every corner,
-and `signoff/pending` lists what is still missed. The core and the varactor are drawn and
-signed off on their own by `signoff run signoff/jacl_core.toml` and
-`signoff run signoff/jacl_varactor.toml` (`doc/layout.rst`).
+The figures below are from one `.ci/run` of this tree in a clean clone (`signoff run
+signoff/jacl.toml`), at tt (1.8 V, 27 C) unless a corner is named. The core, the varactor
+array and the band bank are simulated from their extracted layouts (Magic, capacitance
+only), and the other blocks from their schematics with estimated wire loads. The model is
+not built. `doc/datasheet.rst` gives every corner, and `signoff/pending` lists what is still
+missed.
 
 | figure | value | limit | bench |
 |---|---|---|---|
-| frequency, code 4, 0.9 V | 2.440 GHz | 2.400 to 2.4835 GHz | normal |
-| power, test mode off | 9.08 mW | at most 16 mW | normal |
-| buffer swing, differential | 1279 mVpp (1069 at ss_cold) | at least 400 mVpp | normal |
-| trimmed code | 4 | | trim |
-| lowest frequency, 0.4 V | 2.333 GHz | at most 2.400 GHz | trim |
-| highest frequency, 1.4 V | 2.549 GHz | at least 2.4835 GHz | trim |
-| Kvco max over min, 0.2 V steps | 1.33 (3.56 at ss_hot) | at most 1.6 (stretch 1.3) | trim |
-| Kvco, lowest and highest step | 186 and 247 MHz/V | | trim |
-| tuning peak | 1.6 V or above (1.4 V at the slow corners) | at least 1.5 V | trim |
-| band codes 0 to 7 at 0.9 V | 2.577 to 2.349 GHz | | trim |
-| start-up to 90 % amplitude | 57.7 ns at ss_cold | at most 100 ns | startup |
+| frequency, code 4, 0.9 V | 2.447 GHz | 2.400 to 2.4835 GHz | normal |
+| power, test mode off | 11.28 mW | at most 16 mW | normal |
+| buffer swing, differential | 1589 mVpp (1218 at ss_cold) | at least 400 mVpp | normal |
+| trimmed code | 4 (6 at ss_cold, 3 at ss_hot, 5 at ff_cold) | | trim |
+| lowest frequency, 1.4 V | 2.373 GHz (2.371 at most over the corners) | at most 2.400 GHz | trim |
+| highest frequency, 0.4 V | 2.518 GHz (2.507 at least over the corners) | at least 2.4835 GHz | trim |
+| Kvco max over min, 0.2 V steps | 1.39 (1.51 at ff_cold, 1.19 at ss_cold, 1.28 at ss_hot) | at most 1.6 (stretch 1.3) | trim |
+| Kvco, weakest and strongest step | -116 and -161 MHz/V | | trim |
+| Kvco ratio, five mismatch samples | 1.38 to 1.43 | at most 1.6 | trim |
+| frequency at 0 V control | 2.528 GHz (2.515 at least over the corners) | at least 2.4835 GHz | trim |
+| largest varactor oxide voltage, 1.6 to 0 V sweep | 1.80 V (1.97 at ss_hot) | at most 1.98 V | trim |
+| start-up to 90 % amplitude | 49.9 ns at ss_cold | at most 100 ns | startup |
 | divide ratio in test mode | 16 at every corner | 15.99 to 16.01 | testmode |
-| test mode to exact division | 15.6 ns at ss_cold | at most 500 ns | testmode |
-| bias start-up | 47.4 ns at ss_hot | at most 50 ns | bias |
-| squarer phase margin | 104 deg at ss_cold | at least 60 deg | prescaler |
-| small-signal loop gain | 3.01 (2.60 at ss_hot) | at least 2.5 | core |
+| bias start-up | 46.4 ns at ss_hot | at most 50 ns | bias |
+| small-signal loop gain | 3.17 (2.65 at ss_hot) | at least 2.5 | core |
+| largest gate oxide voltage, normal mode | 1.93 V at ff_cold | at most 1.98 V | normal |
+
+The frozen-trim rows (a code trimmed at 27 C and 1.8 V, held at the corner) are missed and
+stand in `signoff/pending`. The ladder's taps, loop margins, start-up and noise come from
+`signoff sim signoff/jacl.toml ladder` at each corner and are in the datasheet.
 
 ## Use
 
@@ -64,7 +68,10 @@ On a fresh machine with the tools below, from the project's root:
 
     make sim      # typical whole-circuit bench: prints fosc_ghz, buffer_vpp_mv and power_mw
     make check    # builds the generated files, runs the tests, then signoff run on signoff/jacl.toml
-    make layout   # draws the core and the varactor into build/layout/
+    make layout   # draws the core, the varactor and the bank into build/layout/
+    make extract  # extracts them and folds their fingers for the whole-circuit benches
+    make crossings  # each block's shortest bench at the crossings of the ranges (outside CI)
+    make fit      # the resonator fit from the C-V table (outside CI)
 
 `make check` is the project's test command and the one that CI runs through `.ci/run`. One
 bench at one corner is `make bench BENCH=trim CORNER=ss_cold`.
