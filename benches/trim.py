@@ -17,8 +17,8 @@ TRIM_TEMP, TRIM_VDD = 27, 1.8    # the tester trims once, at room temperature an
 CODES = list(range(8))
 CONTROLS = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
 # The sweep runs down from the top of the allowed range, so the oxide figure includes the
-# start with VCTRL at 1.6 V while the ladder taps are still rising, and ends below the range,
-# where the curve folds back.
+# start of oscillation with VCTRL at 1.6 V, and ends below the range, where the curve folds
+# back.
 SWEEP = [1.6, 1.4, 1.2, 1.0, 0.8, 0.6, 0.4, 0.2, 0.0]
 START_WAIT = 225e-9              # five VCTRL time constants (45 ns) after start
 STEP_WAIT = 180e-9               # four after each step, for halves within 0.02 %

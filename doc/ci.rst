@@ -24,8 +24,8 @@ Wall time on 8 cores:
    * - run
      - wall time
    * - ``.ci/run`` in a clean clone with an empty HOME (SIGNOFF OPEN for jacl, SIGNOFF PASS
-       for the three drawn blocks, exit 0), before the ladder rows were added
-     - 50.8 min (3045 s)
+       for the three drawn blocks, exit 0)
+     - 46.3 min (2776 s)
 
 This is over the 30 minutes that CI aims at. The trim windows had to grow to four VCTRL
 time constants to settle (doc/design_notes.rst), and the frozen trim adds three runs.

@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first schematic, with its cause and the fix.
-Figures are from the schematic at tt unless a corner is named.
+Each entry is a failure met while building the circuit, with its cause and the fix. Figures
+are from the schematic at tt unless a corner is named. From "Drawn blocks filled the tank"
+on, the core, the varactor and the bank are simulated from their extraction, and the other
+blocks from their schematics. "Tuning fit put the lowest tap below ground" is from the
+model fit alone.
 
 Ladder top left open
 --------------------
@@ -147,8 +150,9 @@ With the wells on VCTRL the top tap had to sit near 1.5 V at 27 C and higher whe
 a 1.62 V supply cannot give, and the lowest-tap pair inverted inside the range when hot. The
 resonator now has its gates on VCTRL through Rb and its tied source, drain and n-well on the
 ladder taps, so no tap has to exceed the control range and Kvco is negative. With ideal tap
-sources the first transistor trial of this orientation (2.7 nH, schematic, pairs of 12, 4 and
-5 units) gave a ratio of 1.18 at tt, 1.19 at ss_cold, 1.15 at ss_hot and 1.28 at ff_cold.
+sources, a whole-circuit schematic sweep of this orientation outside the benches (2.7 nH,
+pairs of 12, 4 and 5 units) gave a ratio of 1.18 at tt, 1.19 at ss_cold, 1.15 at ss_hot and
+1.28 at ff_cold.
 
 Tuning fit put the lowest tap below ground
 ------------------------------------------
@@ -160,18 +164,20 @@ under 50 mV at 125 C, a top tap over 1.42 V at -40 C and an oxide within 50 mV o
 Frequency still moving 45 ns after a control step
 -------------------------------------------------
 
-A trial sweep with 100 ns after start and 45 ns after each step had window halves 0.05 to
-0.2 % apart. The control node settles with a time constant of about 28 ns at tt (the 1 kohm
-source with 2 pF, and six gates of Cc + Cv behind Rb), and about 40 ns at ss_hot with the
-larger array. The benches wait 200 ns after start and 120 ns after each step.
+A trial sweep of the schematic with 100 ns after start and 45 ns after each step had window
+halves 0.05 to 0.2 % apart. The control node settles with a time constant of about 28 ns at
+tt (the 1 kohm source with 2 pF, and six gates of Cc + Cv behind Rb), and about 40 ns at
+ss_hot with the larger array. The trim bench then waited 200 ns after start and 120 ns after
+each step, which later proved short (see the last entry).
 
 Band spread wider than the bank's reach
 ---------------------------------------
 
-At code 4 and 0.9 V the trial put ss_cold 114 MHz above tt and ff devices at 125 C and 1.62 V
-139 MHz below it, so a 40 MHz step could not reach the band at both ends with a code to
-spare. The unit MIM is now 9.4 um a side with a 12-finger switch, about 44 MHz a step at tt
-and 50 MHz at the slow corners.
+At code 4 and 0.9 V a schematic trial with ideal taps put ss_cold 114 MHz above tt and ff
+devices at 125 C and 1.62 V 139 MHz below it, so a 40 MHz step could not reach the band at
+both ends with a code to spare. The unit MIM is now 9.4 um a side with a 12-finger switch. In the last clean-clone
+run the steps are 34 to 45 MHz at tt, 44 to 60 MHz at ss_cold and 30 to 39 MHz at ff_cold,
+and the trim picks codes 3 to 6 over the corners.
 
 Drawn blocks filled the tank
 ----------------------------
@@ -189,9 +195,9 @@ Frequency falls with the tank amplitude
 
 In the normal bench at tt, 2.05 nH, the tail at 3.45 mA gave 2.4489 GHz and 1930 mVpp on the
 tank, and at 4.6 mA it gave 2.4046 GHz and 2265 mVpp, about -0.13 MHz per mV of swing. The
-pairs and the core see a larger large-signal capacitance at the larger swing. The coil is
-now 1.97 nH and the tail mirror 49:1 (4.9 mA at tt), which puts code 4 at tt at 2.4445 GHz
-with a loop gain of 2.70 at ss_hot. The same sensitivity moves the frequency with the tail
+larger swing raises the tank's large-signal capacitance; which block carries most of it was
+not separated. The coil went to 1.97 nH and the tail mirror to 49:1, which put code 4 at tt
+at 2.4445 GHz with a loop gain of 2.70 at ss_hot. The same sensitivity moves the frequency with the tail
 current over process and temperature, which widens the band spread that the bank must
 reach.
 

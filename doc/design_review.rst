@@ -241,8 +241,8 @@ design to 1.97 nH and a 51:1 tail mirror.
    * - 26
      - Half a larger step eats the tuning margin on each side of 0.9 V.
      - medium
-     - The step is held near 44 MHz at tt, and each side of 0.9 V covers about 80 MHz, so
-       41.5 MHz plus half a step fits at every corner.
+     - The step is 34 to 45 MHz at tt, and each side of 0.9 V covers 67 to 86 MHz after trim,
+       so 41.5 MHz plus half a step fits at every corner.
      - band_low and band_high
    * - 27
      - The loop gain at ss_hot falls below 2.5 with the lower coil, because gm grows only as
@@ -262,7 +262,9 @@ design to 1.97 nH and a 51:1 tail mirror.
        could stress the low-tap pair at start.
      - medium
      - jacl_ladder has a start-up kick and reaches its taps within about 0.8 us of EN, and the
-       trim sweep starts with VCTRL at 1.6 V, so its oxide figure includes the start.
+       trim sweep starts the oscillation with VCTRL at 1.6 V. Every bench starts the ladder
+       from its operating point, so a start from EN with the taps still rising and VCTRL at
+       1.6 V is not simulated (signoff/pending).
      - ladder bench settle_ns; oxide_stress_tuning
    * - 30
      - The VCTRL load in the port table is too small (17.7 pF at cap high, not 12.7 pF).
