@@ -15,7 +15,7 @@ Vctrl vctrl_drive 0 0.9
 + v(xdut.xvar.gp1) v(xdut.xvar.gn1) v(xdut.xvar.gp2) v(xdut.xvar.gn2) v(xdut.xvar.gp3) v(xdut.xvar.gn3)
 + v(xdut.xbank.xu2a_gate) v(xdut.xbank.xu2a_sp) v(xdut.xbank.xu2a_sn)
 + v(xdut.xbank.xu0_gate) v(xdut.xbank.xu0_sp) v(xdut.xbank.xu0_sn)
-.tran 5p 240n
+.tran 5p 240n 0 5p
 
 .control
 run

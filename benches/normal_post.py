@@ -14,9 +14,11 @@ def main():
     vdd = float(corner["vdd"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     time, wave = measure.read_columns(folder / "normal.txt", ["tank", "output", "supply", "tail"])
-    frequency = measure.settled_frequency(time, wave["tank"], START, STOP)
+    step = measure.tran_step((folder / "run.sp").read_text())
+    frequency = measure.trapezoidal_frequency(
+        measure.settled_frequency(time, wave["tank"], START, STOP), step)
     power = -measure.average(time, wave["supply"], START, STOP) * vdd
-    oxide = read_oxide(folder / "oxide.txt")
+    oxide = measure.read_labelled(folder / "oxide.txt", "oxide", 3)
 
     figures = {
         "fosc_ghz": frequency / 1e9,
@@ -28,13 +30,6 @@ def main():
     }
     for name, value in figures.items():
         print(measure.format_figure(name, value))
-
-
-def read_oxide(path):
-    words = path.read_text().split() if path.exists() else []
-    if len(words) != 4 or words[0] != "oxide":
-        raise measure.MeasureError(f"{path}: no oxide figures")
-    return [float(word) for word in words[1:]]
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ Vb0 b0_drive 0 0
 Vctrl vctrl_drive 0 0.9
 
 .save v(lp) v(ln) v(div) v(test)
-.tran 5p 700n
+.tran 10p 700n 0 10p
 
 .control
 run

@@ -16,27 +16,30 @@ TRIM_CONTROL = 0.9
 TRIM_TEMP, TRIM_VDD = 27, 1.8    # the tester trims once, at room temperature and nominal supply
 CODES = list(range(8))
 CONTROLS = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
-# The sweep runs down from the top of the allowed range, so the oxide figure includes the
-# start of oscillation with VCTRL at 1.6 V, and ends below the range, where the curve folds
-# back.
-SWEEP = [1.6, 1.4, 1.2, 1.0, 0.8, 0.6, 0.4, 0.2, 0.0]
+# Every control level starts the tank from its own operating point, which settles faster
+# and more evenly than a step from the level before. The levels run from the top of the
+# allowed range, so the oxide figure includes a start with VCTRL at 1.6 V, to below the
+# range, where the curve folds back.
+SWEEP = [1.6, 1.4, 1.2, 1.0, 0.8, 0.6, 0.4, 0.0]
 START_WAIT = 225e-9              # five VCTRL time constants (45 ns) after start
-STEP_WAIT = 180e-9               # four after each step, for halves within 0.02 %
+CODE_WAIT = 80e-9                # a code step settles within 0.001 % in 60 ns
 MEASURE = 24e-9                  # two halves of 21 cycles or more at 1.95 GHz (code 7, ss_hot)
+STEP = 10e-12                    # fixed trapezoidal step, its phase error taken out
+WORKERS = 4
 EDGE = 100e-12
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 GATES = [(side, pair) for pair in (1, 2, 3) for side in ("p", "n")]
 
 
-def windows(steps):
+def windows(steps, wait=CODE_WAIT):
     """Step times and measurement windows for a list of levels held in turn."""
     starts, spans = [], []
     time = 0.0
     for index in range(steps):
-        wait = START_WAIT if index == 0 else STEP_WAIT
+        hold = START_WAIT if index == 0 else wait
         starts.append(time)
-        spans.append((time + wait, time + wait + MEASURE))
-        time += wait + MEASURE
+        spans.append((time + hold, time + hold + MEASURE))
+        time += hold + MEASURE
     return starts, spans, time
 
 
@@ -80,7 +83,7 @@ Vb1 b1_drive 0 {pwl(starts, bits[1])}
 Vb0 b0_drive 0 {pwl(starts, bits[0])}
 Vctrl vctrl_drive 0 {pwl(starts, controls)}
 .save {saves}
-.tran 5p {stop:.6g}
+.tran {STEP:g} {stop:.6g} 0 {STEP:g}
 .control
 run
 let tank = v(lp) - v(ln)
@@ -107,15 +110,15 @@ def simulate(name, text):
 
 
 def frequencies(name, text, spans):
-    _, time, tank = simulate(name, text)
-    return [measure.settled_frequency(time, tank, start, stop) for start, stop in spans]
+    folder, time, tank = simulate(name, text)
+    return folder, [measure.trapezoidal_frequency(measure.settled_frequency(time, tank, start, stop), STEP)
+                    for start, stop in spans]
 
 
-def read_oxide(path):
-    words = path.read_text().split() if path.exists() else []
-    if len(words) != 2 or words[0] != "oxide":
-        raise measure.MeasureError(f"{path}: no oxide figure")
-    return float(words[1])
+def side_by_side(jobs):
+    """Folders and frequencies of (name, deck text, spans) jobs, run in parallel."""
+    with ThreadPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
+        return list(pool.map(lambda job: frequencies(*job), jobs))
 
 
 def room_header(folder):
@@ -137,9 +140,7 @@ def band_codes(vdd, header=None):
     jobs = [(f"codes{index}",) + deck(f"JACL band codes {part[0]} to {part[-1]} at {TRIM_CONTROL} V",
                                       part, [TRIM_CONTROL], vdd, header)
             for index, part in enumerate(halves)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        parts = list(pool.map(lambda job: frequencies(*job), jobs))
-    return parts[0] + parts[1]
+    return [freq for _, part in side_by_side(jobs) for freq in part]
 
 
 def main():
@@ -158,10 +159,12 @@ def main():
     code = measure.nearest_code(CODES, code_freq, TARGET)
 
     # TUNING SWEEP IN THE TRIMMED BAND
-    text, spans = deck(f"JACL tuning sweep at band code {code}", [code], SWEEP, vdd, oxide=True)
-    folder, time, tank = simulate("tuning", text)
-    sweep = {level: measure.settled_frequency(time, tank, start, stop)
-             for level, (start, stop) in zip(SWEEP, spans)}
+    jobs = [(f"tuning_{round(level * 1000)}mv",) + deck(f"JACL band code {code} at {level} V",
+                                                       [code], [level], vdd, oxide=True)
+            for level in SWEEP]
+    runs = side_by_side(jobs)
+    sweep = {level: freqs[0] for level, (_, freqs) in zip(SWEEP, runs)}
+    oxide = max(measure.read_labelled(folder / "oxide.txt", "oxide", 1)[0] for folder, _ in runs)
     tuning = [sweep[level] for level in CONTROLS]
     ratio, slope = measure.kvco_ratio(CONTROLS, tuning)
     magnitude = [abs(value) for value in slope]
@@ -175,7 +178,7 @@ def main():
         "kvco_max_mhz_v": max(magnitude) / 1e6,
         "trim_error_mhz": (code_freq[code] - TARGET) / 1e6,
         "f0v_ghz": sweep[0.0] / 1e9,
-        "oxide_max_v": read_oxide(folder / "oxide.txt"),
+        "oxide_max_v": oxide,
     }
     if not args.frozen:
         steps = [abs(b - a) for a, b in zip(code_freq[:-1], code_freq[1:])]

@@ -18,8 +18,9 @@ Trim
 
 The band is trimmed at 0.9 V control. The tester steps the band code and keeps the code
 whose frequency is nearest 2.442 GHz. Code 7 is the most capacitance and the lowest
-frequency. In the trim bench the code steps in one transient, and the control voltage then
-steps from 1.6 V down to 0 V in 0.2 V steps in a second. A code trimmed at 27 C and 1.8 V
+frequency. In the trim bench the codes step in two transients run side by side, and each
+control level from 1.6 V down to 0 V (0.2 V apart, 0.2 V itself left out) is then started
+in its own transient at the chosen code. A code trimmed at 27 C and 1.8 V
 does not hold the band at the temperature extremes (Limitations), so the trim must be
 repeated at the operating temperature.
 

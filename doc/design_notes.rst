@@ -247,3 +247,28 @@ Trim windows not settled after three time constants
 With the larger array the VCTRL node settles with a time constant of about 44 ns, and after
 120 ns the two halves of a window still differed by 0.022 to 0.025 % at every corner. The
 trim bench now waits 180 ns after each step and 225 ns after the start.
+
+Trim and frozen runs too long for CI
+------------------------------------
+
+Each trim run held 3.6 us of transient at a 5 ps step, about 20 CPU minutes at tt
+(``signoff sim signoff/jacl.toml trim --corner tt``), and CI took 46 minutes. Three things
+changed.
+
+- The step is now 10 ps. The trapezoidal rule turns w into (2/h) atan(w h / 2), so a fixed
+  step reads a resonance low by (w h)^2 / 12, 0.056 % at 5 ps and 0.22 % at 10 ps near
+  2.6 GHz. ``jacl.measure.trapezoidal_frequency`` inverts that map. On the same code run at
+  tt the corrected frequencies of 5 and 10 ps agree within 0.04 MHz (2614.34 MHz for code 0
+  at both steps), while 20 ps reads 5.6 MHz high after correction and loses 0.7 %
+  of swing, so 10 ps is kept. A lossless ngspice tank in the tests holds the correction to
+  0.01 %.
+- A code step settles within 0.001 % in 60 ns, so code steps wait 80 ns, not 180.
+- A control step left a residual of about 0.5 MHz after 180 ns, because the wells recover
+  with a 43 ns time constant, while a fresh start at the level is within 0.04 MHz after
+  225 ns. Every control level is now its own short transient, four at a time. The Kvco
+  ratio at tt moved from 1.395 (stepped) to 1.406 (fresh starts), and the unused 0.2 V level
+  is gone.
+
+The trim run at tt now takes 10.3 CPU minutes and 3.6 minutes of wall time (the same
+command). The frequencies of the normal and trim benches carry the same correction, and
+the test-mode bench runs at 10 ps too (settle time 9.16 ns against 9.34 ns at 5 ps).

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from jacl import netlist
+
 SETTLE_TOLERANCE = 2e-4   # halves of a window may differ by 0.02 %
 MIN_CYCLES = 20           # cycles in each half of a window
 
@@ -40,6 +42,18 @@ def read_columns(path, names):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def read_labelled(path, label, count):
+    """The count numbers after label on the one line that an ngspice echo wrote."""
+    path = Path(path)
+    words = path.read_text().split() if path.exists() else []
+    if len(words) != count + 1 or words[0] != label:
+        raise MeasureError(f"{path}: no {label} figures")
+    try:
+        return [float(word) for word in words[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number in {' '.join(words)[:60]!r}") from None
 
 
 def rising_crossings(time, value, level=0.0):
@@ -85,6 +99,36 @@ def settled_frequency(time, value, start, stop, tolerance=SETTLE_TOLERANCE, min_
                            f"differ by {drift * 100:.4f} %")
     whole, _ = frequency(time, value, start, stop)
     return whole
+
+
+def trapezoidal_frequency(measured, step):
+    """Frequency of a resonance that a transient at a fixed trapezoidal step shows as measured.
+    The rule turns w into (2/h) atan(w h / 2), 0.22 % low at 2.6 GHz and 10 ps."""
+    if step <= 0 or not 0 < measured * step < 0.5:
+        raise MeasureError(f"no trapezoidal correction for {measured:g} Hz at a {step:g} s step")
+    return math.tan(math.pi * measured * step) / (math.pi * step)
+
+
+def tran_step(deck):
+    """Largest step of the deck's .tran line: its TMAX, else the smaller of TSTEP and a fiftieth
+    of the span, as ngspice takes it."""
+    lines = [line.split() for line in deck.splitlines() if line.lower().startswith(".tran")]
+    if len(lines) != 1:
+        raise MeasureError(f"{len(lines)} .tran lines in the deck, one expected")
+    values = []
+    for word in lines[0][1:]:
+        if word.lower() == "uic":
+            continue
+        try:
+            values.append(netlist.number(word))
+        except netlist.NetlistError:
+            raise MeasureError(f"not a number in the .tran line: {word}") from None
+    if len(values) < 2:
+        raise MeasureError("the .tran line has no step and stop time")
+    if len(values) >= 4:
+        return values[3]
+    start = values[2] if len(values) == 3 else 0.0
+    return min(values[0], (values[1] - start) / 50)
 
 
 def peak_to_peak(time, value, start, stop):

@@ -3,6 +3,8 @@ import re
 import tomllib
 from pathlib import Path
 
+from jacl import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "jacl.toml"
 
@@ -25,32 +27,10 @@ def corner_from_environment(environ=os.environ):
     return {name[8:].lower(): environ[name] for name in names}
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = "" if raw.lstrip().startswith("*") else re.split(r"\s\$|;", raw)[0].rstrip()
-        if not line.strip():
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def subcircuits(text):
-    bodies, name = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            name = words[1].lower()
-            bodies[name] = []
-        elif keyword == ".ends":
-            name = None
-        elif name is not None:
-            bodies[name].append(words)
-    return bodies
+    """{name: body lines split into words} of every subcircuit."""
+    return {name: [line.split() for line in body]
+            for name, (_, _, body) in netlist.subcircuits(text).items()}
 
 
 def drawn_cells(config=CONFIG):

@@ -1,3 +1,5 @@
+import math
+import subprocess
 import numpy as np
 import pytest
 
@@ -194,3 +196,61 @@ def test_format_figure_rejects_nan():
     assert measure.format_figure("fosc_ghz", 2.4421234) == "fosc_ghz = 2.44212"
     with pytest.raises(measure.MeasureError):
         measure.format_figure("fosc_ghz", float("nan"))
+
+
+def test_labelled_figures_read_and_garbled_fail(tmp_path):
+    path = tmp_path / "oxide.txt"
+    with pytest.raises(measure.MeasureError):
+        measure.read_labelled(path, "oxide", 1)
+    for text in ("oxide\n", "oxide 1.8 1.9\n", "stress 1.874\n", "oxide 1.8x\n"):
+        path.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.read_labelled(path, "oxide", 1)
+    path.write_text("oxide 1.874\n")
+    assert measure.read_labelled(path, "oxide", 1) == pytest.approx([1.874])
+    path.write_text("oxide 1.7 1.2 1.9\n")
+    assert measure.read_labelled(path, "oxide", 3) == pytest.approx([1.7, 1.2, 1.9])
+
+
+def test_trapezoidal_frequency_known_answer():
+    step, true = 10e-12, 2.5e9
+    shown = math.atan(math.pi * true * step) / (math.pi * step)
+    assert shown < true * 0.998
+    assert measure.trapezoidal_frequency(shown, step) == pytest.approx(true, rel=1e-9)
+    assert abs(measure.trapezoidal_frequency(shown, 2 * step) / true - 1) > 1e-3
+    for bad_step in (0, -step, 1e-9):
+        with pytest.raises(measure.MeasureError):
+            measure.trapezoidal_frequency(shown, bad_step)
+
+
+def test_trapezoidal_frequency_of_an_ngspice_tank(tmp_path):
+    inductance, capacitance, step = 2e-9, 2e-12, 10e-12
+    true = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "tank.sp").write_text(f"""lossless tank at a fixed step
+L1 a 0 {inductance}
+C1 a 0 {capacitance}
+.ic v(a)=1
+.tran {step} 20n 0 {step} uic
+.control
+run
+wrdata tank.txt v(a)
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "tank.sp"], cwd=tmp_path, capture_output=True, timeout=120)
+    assert done.returncode == 0, done.stdout.decode()[-500:]
+    time, wave = measure.read_columns(tmp_path / "tank.txt", ["a"])
+    shown = measure.settled_frequency(time, wave["a"], 2e-9, 20e-9)
+    assert shown / true - 1 < -1e-3
+    assert measure.trapezoidal_frequency(shown, step) == pytest.approx(true, rel=1e-4)
+
+
+def test_tran_step_as_ngspice_takes_it():
+    assert measure.tran_step("t\n.tran 5p 240n 0 5p\n") == pytest.approx(5e-12)
+    assert measure.tran_step("t\n.tran 5p 240n\n") == pytest.approx(5e-12)
+    assert measure.tran_step("t\n.tran 1n 10n\n") == pytest.approx(0.2e-9)
+    assert measure.tran_step("t\n.TRAN 10p 1u 0 10p uic\n") == pytest.approx(10e-12)
+    for deck in ("t\n", "t\n.tran 5p\n", "t\n.tran 5p 1u\n.tran 5p 2u\n", "t\n.tran five 1u\n"):
+        with pytest.raises(measure.MeasureError):
+            measure.tran_step(deck)

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from jacl.netlist import NetlistError
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "tools" / "merge_fingers.py")
@@ -53,7 +55,7 @@ def test_a_device_with_no_fingers_fails():
 def test_wrong_cell_and_garbled_number_fail():
     with pytest.raises(merge_fingers.MergeError, match="no MOS instance"):
         merge_fingers.merge(EXTRACTED, SCHEMATIC, "other")
-    with pytest.raises(merge_fingers.MergeError, match="not a number"):
+    with pytest.raises(NetlistError, match="not a number"):
         merge_fingers.merge(EXTRACTED.replace("w=5 l=0.3", "w=five l=0.3", 1), SCHEMATIC, "pair")
 
 

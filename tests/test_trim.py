@@ -9,11 +9,11 @@ trim = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(trim)
 
 
-def test_windows_wait_five_then_three_time_constants():
+def test_windows_wait_for_the_start_then_each_code():
     starts, spans, stop = trim.windows(3)
     assert starts[0] == 0
     assert spans[0][0] == pytest.approx(trim.START_WAIT)
-    assert spans[1][0] - starts[1] == pytest.approx(trim.STEP_WAIT)
+    assert spans[1][0] - starts[1] == pytest.approx(trim.CODE_WAIT)
     assert all(b - a == pytest.approx(trim.MEASURE) for a, b in spans)
     assert stop == pytest.approx(spans[-1][1])
     assert all(spans[i][1] <= starts[i + 1] + 1e-15 for i in range(2))
@@ -74,13 +74,3 @@ def test_sweep_deck_measures_every_varactor_gate(monkeypatch):
         for pair in (1, 2, 3):
             assert f"v(xdut.xvar.g{side}{pair}) - v(xdut.vb{pair})" in text
     assert "oxide.txt" in text
-
-
-def test_read_oxide_missing_and_garbled(tmp_path):
-    with pytest.raises(trim.measure.MeasureError):
-        trim.read_oxide(tmp_path / "oxide.txt")
-    (tmp_path / "oxide.txt").write_text("oxide\n")
-    with pytest.raises(trim.measure.MeasureError):
-        trim.read_oxide(tmp_path / "oxide.txt")
-    (tmp_path / "oxide.txt").write_text("oxide 1.874\n")
-    assert trim.read_oxide(tmp_path / "oxide.txt") == pytest.approx(1.874)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -12,36 +11,15 @@ from pathlib import Path
 # capacitor is kept as extracted.
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from jacl.netlist import NetlistError, logical_lines, number, subcircuits  # noqa: E402
+
 DIFFUSION = ("ad", "as", "pd", "ps")
 TOLERANCE = 0.01
 
 
-class MergeError(RuntimeError):
+class MergeError(NetlistError):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
-        if not line.strip():
-            lines.append(raw)
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def number(text):
-    scale = {"k": 1e3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    if not match:
-        raise MergeError(f"not a number: {text}")
-    value = float(match.group(1))
-    suffix = match.group(2).lower()
-    return value * scale[suffix[0]] if suffix and suffix[0] in scale else value
 
 
 def parse_mos(line):
@@ -60,26 +38,6 @@ def parse_mos(line):
 def group_key(nets, model, length):
     drain, gate, source, body = nets
     return (model, gate, body, tuple(sorted((drain, source))), round(length, 4))
-
-
-def subcircuits(text):
-    """{name: (ports, default parameters, body lines)} of every subcircuit in the text."""
-    cells, body = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            ports = [word.lower() for word in words[2:] if "=" not in word]
-            defaults = dict(word.lower().split("=", 1) for word in words[2:] if "=" in word)
-            body = []
-            cells[words[1].lower()] = (ports, defaults, body)
-        elif keyword == ".ends":
-            body = None
-        elif body is not None:
-            body.append(line)
-    return cells
 
 
 def value(text, scope):
@@ -137,7 +95,7 @@ def merge(extracted, schematic, cell):
     """Extracted netlist text with parallel fingers folded into the schematic's instances."""
     wanted = schematic_groups(schematic, cell)
     fingers, kept = defaultdict(list), []
-    for line in logical_lines(extracted):
+    for line in logical_lines(extracted, keep_comments=True):
         device = parse_mos(line)
         if device is None:
             kept.append(line)

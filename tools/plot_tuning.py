@@ -4,9 +4,6 @@ import re
 import sys
 from pathlib import Path
 
-CONTROLS = [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6]
-
-
 def figures(path):
     values = {}
     for line in Path(path).read_text().splitlines():
@@ -32,8 +29,9 @@ def main():
     for run in args.runs:
         corner = Path(run).parent.name
         values = figures(run)
-        freq = [values[f"f{round(v * 1000)}mv_ghz"] for v in CONTROLS]
-        tuning.plot(CONTROLS, freq, marker="o", label=f"{corner}, code {int(values['code'])}")
+        levels = sorted(int(name[1:-6]) for name in values if re.fullmatch(r"f\d+mv_ghz", name))
+        freq = [values[f"f{level}mv_ghz"] for level in levels]
+        tuning.plot([level / 1000 for level in levels], freq, marker="o", label=f"{corner}, code {int(values['code'])}")
         bank.plot(range(8), [values[f"code{code}_ghz"] for code in range(8)], marker="o", label=corner)
     for axis in (tuning, bank):
         axis.axhspan(2.400, 2.4835, color="0.9")
