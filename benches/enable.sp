@@ -17,7 +17,7 @@ Inoise lp ln TRRANDOM(1 20p 0 1.2u 0)
 
 .save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)
 + v(xdut.xvar.gp1) v(xdut.xvar.gn1) v(xdut.xvar.gp2) v(xdut.xvar.gn2) v(xdut.xvar.gp3) v(xdut.xvar.gn3)
-.tran 10p 600n 0 10p
+.tran 10p 450n 0 10p
 
 .control
 run

@@ -135,12 +135,9 @@ def room_header(folder):
 
 
 def band_codes(vdd, header=None):
-    """Frequency of every band code at TRIM_CONTROL, in two transients run side by side."""
-    halves = [CODES[:4], CODES[4:]]
-    jobs = [(f"codes{index}",) + deck(f"JACL band codes {part[0]} to {part[-1]} at {TRIM_CONTROL} V",
-                                      part, [TRIM_CONTROL], vdd, header)
-            for index, part in enumerate(halves)]
-    return [freq for _, part in side_by_side(jobs) for freq in part]
+    """Frequency of every band code at TRIM_CONTROL, stepped in one transient."""
+    text, spans = deck(f"JACL band codes at {TRIM_CONTROL} V", CODES, [TRIM_CONTROL], vdd, header)
+    return frequencies("codes", text, spans)[1]
 
 
 def main():
@@ -159,11 +156,13 @@ def main():
     code = measure.nearest_code(CODES, code_freq, TARGET)
 
     # TUNING SWEEP IN THE TRIMMED BAND
+    # the frozen rows need only the working range
+    levels = CONTROLS if args.frozen else SWEEP
     jobs = [(f"tuning_{round(level * 1000)}mv",) + deck(f"JACL band code {code} at {level} V",
                                                        [code], [level], vdd, oxide=True)
-            for level in SWEEP]
+            for level in levels]
     runs = side_by_side(jobs)
-    sweep = {level: freqs[0] for level, (_, freqs) in zip(SWEEP, runs)}
+    sweep = {level: freqs[0] for level, (_, freqs) in zip(levels, runs)}
     oxide = max(measure.read_labelled(folder / "oxide.txt", "oxide", 1)[0] for folder, _ in runs)
     tuning = [sweep[level] for level in CONTROLS]
     ratio, slope = measure.kvco_ratio(CONTROLS, tuning)
@@ -177,10 +176,10 @@ def main():
         "kvco_min_mhz_v": min(magnitude) / 1e6,
         "kvco_max_mhz_v": max(magnitude) / 1e6,
         "trim_error_mhz": (code_freq[code] - TARGET) / 1e6,
-        "f0v_ghz": sweep[0.0] / 1e9,
         "oxide_max_v": oxide,
     }
     if not args.frozen:
+        figures["f0v_ghz"] = sweep[0.0] / 1e9
         steps = [abs(b - a) for a, b in zip(code_freq[:-1], code_freq[1:])]
         figures["band_step_max_mhz"] = max(steps) / 1e6
         figures.update({f"code{index}_ghz": freq / 1e9 for index, freq in enumerate(code_freq)})

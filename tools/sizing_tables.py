@@ -4,6 +4,7 @@ import os
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -146,20 +147,31 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
+    # SIMULATIONS
+    # every table is its own ngspice run, so they run side by side
+    gmid_keys = [(device, length, polarity, corner, temp)
+                 for device, length, polarity in DEVICES for corner, temp in GMID_CORNERS]
+    cv_keys = [(process, temp) for process in CV_PROCESSES for temp in CV_TEMPS]
+    jobs = ([lambda key=key: gmid_table(*key) for key in gmid_keys]
+            + [lambda key=key: cv_table(key[1], process=key[0]) for key in cv_keys]
+            + [lambda device=device: cv_table(27, *device) for device in Q_DEVICES])
+    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+        results = list(pool.map(lambda job: job(), jobs))
+    gmid_results = results[:len(gmid_keys)]
+    cv_results = results[len(gmid_keys):len(gmid_keys) + len(cv_keys)]
+    quality = results[len(gmid_keys) + len(cv_keys):]
+
     # GM/ID TABLES
     gmid = {}
-    for device, length, polarity in DEVICES:
-        for corner, temp in GMID_CORNERS:
-            data = gmid_table(device, length, polarity, corner, temp)
-            key = f"{device}_l{length:g}_{corner}_{temp}C"
-            gmid[key] = data
-            write_table(out / f"gmid_{key}.txt",
-                        f"{device} l={length} um at {corner}, {temp} C, |Vds| = 0.9 V",
-                        ["vgs_v", "id_a_per_um", "gm_id_per_v", "gm_gds", "cgg_f_per_um"], data)
+    for (device, length, polarity, corner, temp), data in zip(gmid_keys, gmid_results):
+        key = f"{device}_l{length:g}_{corner}_{temp}C"
+        gmid[key] = data
+        write_table(out / f"gmid_{key}.txt",
+                    f"{device} l={length} um at {corner}, {temp} C, |Vds| = 0.9 V",
+                    ["vgs_v", "id_a_per_um", "gm_id_per_v", "gm_gds", "cgg_f_per_um"], data)
 
     # VARACTOR C-V
-    cv = {(process, temp): cv_table(temp, process=process)
-          for process in CV_PROCESSES for temp in CV_TEMPS}
+    cv = dict(zip(cv_keys, cv_results))
     merged = np.column_stack([cv["tt", CV_TEMPS[0]][:, 0]] + [table[:, 1] for table in cv.values()])
     write_table(out / "cv_varactor.txt",
                 f"tied pfet_01v8 w={CV_WIDTH} l={CV_LENGTH} um, {CV_FREQ / 1e9:g} GHz, "
@@ -168,7 +180,6 @@ def main():
 
     # VARACTOR Q
     # the model's body network is fixed per instance, so Q falls with the width of one device
-    quality = [cv_table(27, width, fingers) for width, fingers in Q_DEVICES]
     write_table(out / "q_varactor.txt",
                 f"tied pfet_01v8 l={CV_LENGTH} um at tt, 27 C, {CV_FREQ / 1e9:g} GHz, "
                 "Q of one instance against gate to well voltage",
