@@ -1,6 +1,6 @@
 .subckt jacl_bank TP TN B2 B1 B0 VDD VSS
-* centring MIM side in um (8 fF), sets the trimmed code at typical near the middle
-.param centring_side=2
+* centring MIM side in um (346 fF), sets the trimmed code at typical near the middle
+.param centring_side=13
 
 * CENTRING CAP
 XCF TN TP sky130_fd_pr__cap_mim_m3_1 w={centring_side} l={centring_side}

@@ -129,7 +129,7 @@ def finger_plan(units, source):
     return gates, diffs
 
 
-def mos_row(cell, x0, y0, kind, lvt, w, l, gates, diffs, rails, gate_rails, side=1, far_rails=()):
+def mos_row(cell, x0, y0, kind, lvt, w, l, gates, diffs, rails, gate_rails, side=1, far_rails=(), sd=SD):
     """One row of fingers from x0, diffusion from y0 to y0 + w, gate contacts on the side given.
 
     Rails are (net, v0, v1, x0, x1) in second metal over the diffusion, v measured from the
@@ -137,13 +137,13 @@ def mos_row(cell, x0, y0, kind, lvt, w, l, gates, diffs, rails, gate_rails, side
     measured outward from the diffusion edge at the gate contacts. Far rails, if any, are
     the same beyond the other edge, and give every gate but the dummies a contact at both ends.
     An x of None spans the row. A gate net of None is a dummy, tied to the outer diffusion
-    next to it.
+    next to it. A wider sd keeps the gate heads of short fingers apart.
     """
-    pitch = l + SD
+    pitch = l + sd
     count = len(gates)
-    right = x0 + count * pitch + SD
-    columns = [x0 + SD / 2 + i * pitch for i in range(count + 1)]
-    centres = [x0 + SD + l / 2 + j * pitch for j in range(count)]
+    right = x0 + count * pitch + sd
+    columns = [x0 + sd / 2 + i * pitch for i in range(count + 1)]
+    centres = [x0 + sd + l / 2 + j * pitch for j in range(count)]
 
     def local(a, b, c, d):
         return (a, y0 + b, c, y0 + d) if side > 0 else (a, y0 + w - b, c, y0 + w - d)
@@ -229,16 +229,17 @@ def mos_row(cell, x0, y0, kind, lvt, w, l, gates, diffs, rails, gate_rails, side
     return {"left": x0, "right": right, "columns": columns, "centres": centres, "pitch": pitch}
 
 
-def row_length(count, l):
-    return count * (l + SD) + SD
+def row_length(count, l, sd=SD):
+    return count * (l + sd) + sd
 
 
 # CORE
 
 # finger width and length of each row
-NMOS_W, NMOS_L = 5.0, 0.3
-PMOS_W, PMOS_L = 10.0, 0.35
+NMOS_W, NMOS_L = 5.0, 0.15
+PMOS_W, PMOS_L = 5.0, 0.35
 TAIL_W, TAIL_L = 5.0, 0.25
+NMOS_SD = 0.39       # gate heads of two nets 0.21 um apart at L = 0.15 um
 GATE_SLOTS = ((0.6, 1.1), (1.4, 1.9))   # gate rails, out from the diffusion edge
 STRAPS = ("TP", "TN", "TN", "TP") * 3
 STRAP_W = 1.0
@@ -250,7 +251,7 @@ def cross_pair(cell, x0, y0):
     pmos_units = [("TN", "TP"), ("TP", "TN"), ("TP", "TN"), ("TN", "TP")] * 8
     nmos_gates, nmos_diffs = finger_plan(nmos_units, "VSS")
     pmos_gates, pmos_diffs = finger_plan(pmos_units, "TAIL")
-    nmos_len = row_length(len(nmos_gates), NMOS_L)
+    nmos_len = row_length(len(nmos_gates), NMOS_L, NMOS_SD)
     pmos_len = row_length(len(pmos_gates), PMOS_L)
 
     # VERTICAL PLAN
@@ -275,17 +276,17 @@ def cross_pair(cell, x0, y0):
     mos_row(cell, nmos_x, nmos_y, "n", True, NMOS_W, NMOS_L, nmos_gates, nmos_diffs,
              [("TN", 0.2, 1.5, None, None), ("VSS", 1.85, 3.15, x0, p_ring_x[1]),
               ("TP", 3.5, 4.8, None, None)],
-             [("TP", *GATE_SLOTS[0], None, None), ("TN", *GATE_SLOTS[1], None, None)])
+             [("TP", *GATE_SLOTS[0], None, None), ("TN", *GATE_SLOTS[1], None, None)], sd=NMOS_SD)
     for x in (p_ring_x[0] + RING / 2, p_ring_x[1] - RING / 2):
         ring_tie(cell, x, nmos_y + 1.85, nmos_y + 3.15)
 
     # PMOS PAIR
     box(cell, NWELL, x0, well_bottom, n_ring[1] + 0.18, well_top)
     guard_ring(cell, n_ring[0], n_ring_bottom, n_ring[1], n_ring_top, NSDM)
-    tail_rail = (pmos_top - 6.7, pmos_top - 3.3)
+    tail_rail = (pmos_top - 3.15, pmos_top - 1.85)
     mos_row(cell, pmos_x, pmos_y, "p", True, PMOS_W, PMOS_L, pmos_gates, pmos_diffs,
-             [("TP", 0.3, 2.9, None, None), ("TAIL", 3.3, 6.7, n_ring[0], n_ring[1]),
-              ("TN", 7.1, 9.7, None, None)],
+             [("TP", 0.2, 1.5, None, None), ("TAIL", 1.85, 3.15, n_ring[0], n_ring[1]),
+              ("TN", 3.5, 4.8, None, None)],
              [("TN", *GATE_SLOTS[0], None, None), ("TP", *GATE_SLOTS[1], None, None)], side=-1,
              far_rails=[("TP", *GATE_SLOTS[0], None, None), ("TN", *GATE_SLOTS[1], None, None)])
     for x in (n_ring[0] + RING / 2, n_ring[1] - RING / 2):
@@ -295,10 +296,10 @@ def cross_pair(cell, x0, y0):
     # Third-metal straps tie every drain and gate rail of one side together; they alternate
     # TP TN TN TP so that both sides see the same rails.
     rails = {"TN": [(nmos_y + 0.2, nmos_y + 1.5), (nmos_y + NMOS_W + GATE_SLOTS[1][0], nmos_y + NMOS_W + GATE_SLOTS[1][1]),
-                    (pmos_y - GATE_SLOTS[0][1], pmos_y - GATE_SLOTS[0][0]), (pmos_y + 0.3, pmos_y + 2.9),
+                    (pmos_y - GATE_SLOTS[0][1], pmos_y - GATE_SLOTS[0][0]), (pmos_y + 0.2, pmos_y + 1.5),
                     (pmos_top + GATE_SLOTS[1][0], pmos_top + GATE_SLOTS[1][1])],
              "TP": [(nmos_y + 3.5, nmos_y + 4.8), (nmos_y + NMOS_W + GATE_SLOTS[0][0], nmos_y + NMOS_W + GATE_SLOTS[0][1]),
-                    (pmos_y - GATE_SLOTS[1][1], pmos_y - GATE_SLOTS[1][0]), (pmos_top - 2.9, pmos_top - 0.3),
+                    (pmos_y - GATE_SLOTS[1][1], pmos_y - GATE_SLOTS[1][0]), (pmos_top - 1.5, pmos_top - 0.2),
                     (pmos_top + GATE_SLOTS[0][0], pmos_top + GATE_SLOTS[0][1])]}
     channel = (nmos_y + NMOS_W + pmos_y) / 2
     bars = {"TP": (channel - 2.6, channel - 1.0), "TN": (channel + 1.0, channel + 2.6)}
