@@ -216,11 +216,49 @@ Frozen code drifts more than the tuning range
 At a fixed code the frequency falls about 1.2 to 1.6 MHz/K (tt, code 4, 0.8 V: 2.635 GHz at
 -40 C, 2.526 GHz at 27 C and 2.406 GHz at 125 C in the 2.7 nH trial), about 120 MHz either
 way, while each side of 0.9 V covers about 80 MHz. With the taps tracking the C-V knee the
-varactor array itself is flat within 3 fF over temperature in the fit, and the core's
-operating-point capacitance alone moves by 55 to 62 fF. Moving the taps' temperature
-coefficient away from the knee shifts the whole curve along VCTRL by about 19 MHz per 0.1 V,
-so it cannot absorb the drift without moving the curve out of the range. The frozen-trim rows
-stay listed with their figures.
+varactor array itself is flat within 3 fF over temperature in the fit. Moving the taps'
+temperature coefficient away from the knee shifts the whole curve along VCTRL by about
+19 MHz per 0.1 V, so it cannot absorb the drift without moving the curve out of the range.
+The core's small-signal operating-point capacitance moved by only 55 to 62 fF, which was
+first taken as its whole share. The next entries give the measured split and two attempts
+on the drift.
+
+PMOS pair gate charge made most of the drift
+--------------------------------------------
+
+The drift was split by block in a scratch whole-circuit deck (extracted core, varactor and
+bank) with a zero-volt sense source between the tank and each block. The fundamental of each
+block's current over the tank voltage gives its large-signal capacitance. At ss, code 5 and
+0.9 V, from -40 to 125 C at 1.62 V, the frequency fell by 153.1 MHz. The core took
++258 fF of it (147.8 MHz), the varactor array with its ladder +9.3 fF (5.3 MHz), and the
+bank and the buffer nothing measurable. The supply step from 1.62 to 1.8 V at 27 C added
+-10.6 MHz, again nearly all in the core. Inside the core the 320 um lvt PMOS pair moved by
++224 fF and the NMOS pair by +37 fF. As the threshold falls and the tail current rises by
+about 55 % with temperature, the wide PMOS pair spends more of each cycle inverted or in
+triode, and its gate charge over the swing grows. The small-signal figure misses that.
+
+The PMOS pair is now 160 um (32 fingers of 5 um), the NMOS pair runs at L = 0.15 um to hold
+the loop gain, and the centring MIM grows from 2 to 13 um a side to bring code 4 back. The
+drift from -40 to 125 C fell to -72.5 MHz (core +126 fF) and the supply share to -5.9 MHz.
+The loop gain at ss_cold fell from 2.84 to 2.57, and start-up at ss_cold rose from 49.9 to
+51.5 ns. Before the change the frozen code missed fmax at ss_hot by 64 MHz and fmin at
+ss_cold and ff_cold by 13 and 32 MHz. With it, the frozen rows are within a few MHz at every
+corner (signoff/pending gives the figures of the last run). Because the trim can leave the
+code up to half a band step (about 20 MHz) off 2.442 GHz, those few MHz are not a margin.
+
+Higher Kvco for the frozen code, not taken
+------------------------------------------
+
+A trial on the design before the PMOS change raised |Kvco| by 1.45 to 1.7 times, with pairs
+of 36, 11 and 16 units a side, Rb about 2.4 kohm, a 1.22 nH coil, a 260 um NMOS pair and a
+79:1 tail. The frozen code's drift fell to -0.6 to -0.7 MHz/K, fmin at ss_cold reached
+2.342 GHz and fmax at ss_hot 2.480 GHz, 3.5 MHz short, because the room trim fell on a near
+tie between two codes. The loop gain at ss_hot was 2.53 and the power at tt 15.6 mW, both at
+their limits, and every window of the normal, trim and frozen benches failed the 0.02 %
+settling check (0.026 to 0.074 %), because the larger array loads VCTRL and the ladder pins
+2.5 times more. The figures were read from the waveforms of those failed runs. The trial was
+not taken. Raising Kvco further needs more core current than the 16 mW allow at this coil Q,
+and faster ladder pins.
 
 Filtered ladder pins halved Kvco
 --------------------------------

@@ -117,8 +117,9 @@ blocks forced.
        corner, so drift after trim is never seen.
      - high
      - The frozen bench trims each process at 27 C and 1.8 V, keeps the code and sweeps at
-       the corner. A frozen code drifts about -1.3 MHz/K, more than the tuning range holds
-       (row 32), so frozen_fmin and frozen_fmax stand in signoff/pending.
+       the corner. A block split showed the PMOS pair's gate charge as most of the drift, and
+       the narrower pair halved it to about -0.44 MHz/K at ss. frozen_fmin and frozen_fmax
+       are within a few MHz and stand in signoff/pending after three attempts (row 32).
      - frozen_fmin and frozen_fmax (pending)
    * - 15
      - The reference noise moves all three taps together through the whole Kvco, and alone
@@ -186,8 +187,8 @@ by hand.
      - A code trimmed at 27 C and 1.8 V can sit half a step low, and the drift of a frozen
        code over temperature and supply then takes f(0.4 V) below 2.4835 GHz.
      - high
-     - The drift is larger than this review expected (row 32), so the frozen-trim rows are
-       not met.
+     - The drift was larger than this review expected (row 32). With the narrower PMOS pair
+       it is about half, and the frozen-trim rows miss by a few MHz (signoff/pending).
      - frozen_fmin and frozen_fmax (pending)
    * - 22
      - VCTRL drives six gates of Cc + Cv behind Rb, which the loop filter's last capacitor must
@@ -284,6 +285,7 @@ design to 1.97 nH and a 51:1 tail mirror.
      - The frozen-trim figures given to the review came from two different trials, and the
        frozen rows would block a release.
      - low
-     - The drift was measured again on the design as built (frozen bench) and the frozen rows
-       stay listed with their figures and attempts.
+     - The drift was measured again on the design as built (frozen bench) and split by block.
+       The frozen rows stay listed with their figures and three attempts: taps that track the
+       knee, a 1.45 to 1.7 times higher Kvco (not taken) and the narrower PMOS pair (taken).
      - frozen bench

@@ -16,9 +16,10 @@ Floorplan
 
 The cross-coupled pairs sit on the left and the tail mirror on the right.
 
-- The NMOS pair is one row of 56 fingers (5 um, l = 0.3) in a p+ guard ring on VSS. The
-  PMOS pair above it is one row of 64 fingers (10 um, l = 0.35) in its own n-well, tied to
-  TAIL by an n+ guard ring.
+- The NMOS pair is one row of 56 fingers (5 um, l = 0.15) in a p+ guard ring on VSS. Its
+  source and drain strips are 0.39 um wide, so that the gate heads of the two nets keep
+  0.21 um of poly spacing. The PMOS pair above it is one row of 64 fingers (5 um, l = 0.35)
+  in its own n-well, tied to TAIL by an n+ guard ring.
 - Each row is interdigitated ABBA in units of two fingers that share a drain, so both
   devices have their centroid at the middle of the row. One dummy finger at each end has its
   gate and both diffusions on the row's source net.
@@ -27,7 +28,7 @@ The cross-coupled pairs sit on the left and the tail mirror on the right.
   metal-3 straps in the order TP TN TN TP tie the drain rails and the gate rails of each
   side together, and two metal-4 bars across the channel join the straps and carry TP and
   TN to the left edge.
-- The tail device is four rows of 200 fingers (5 um, l = 0.5) in a VDD n-well with an n+
+- The tail device is four rows of 104 fingers (5 um, l = 0.25) in a VDD n-well with an n+
   ring. Tap strips between the rows keep every p+ diffusion within 15 um of a tap (LU.3).
   The diode device takes eight fingers in the middle of each of the two centre rows, and
   every row ends in a dummy finger tied to VDD.
@@ -125,14 +126,16 @@ the core bench.
 Tank capacitance
 ----------------
 
-The extraction adds about 150 fF across the tank, which is why the resonance drops by
+The figures in this section and the next are from the first drawn core, with a 320 um PMOS
+pair and the NMOS pair at l = 0.3 um. They have not been worked out again for the present
+rows. The extraction added about 150 fF across the tank, which is why the resonance drops by
 about 5 % in the block bench. Of the 92 fF between TP and TN, about 70 fF is inside the
 two rows, where the gate fingers, gate rails and drain rails of one side run next to those
 of the other. The straps give about 16 fF and the metal-4 bars 7 fF. The estimate in
 ``circuit/jacl_wires.spice`` (120 fF from each side to VSS, 60 fF across the tank) is
-therefore about 90 fF short for the core alone. The whole-circuit configuration still
-simulates the core's schematic with that estimate, and the band centre must be trimmed
-again once it takes the drawn core.
+was therefore about 90 fF short for the core alone. The whole-circuit configuration now
+simulates the extracted core, and ``circuit/jacl_wires.spice`` holds only the load of the
+blocks that are not drawn.
 
 Gate resistance
 ---------------
@@ -148,8 +151,6 @@ and 0.1 mS.
 Open points
 -----------
 
-- ``signoff/jacl.toml`` has no layout key for the core yet, so the whole-circuit benches
-  do not see the extracted core.
 - The schematic's pd and ps are smaller than the drawn perimeters (the extraction gives
   5.29 um for each 5 um finger). LVS does not compare them, and the schematic was left as
   it is.
@@ -498,7 +499,8 @@ falls by 7 % and the range from code 0 to code 7 by the same amount (500 fF agai
   the capm shields in silicon. It makes every unit cap look 4.7 % larger.
 - 35 fF from TP and 38 fF from TN to VSS, mostly the bottom plates and the strips. TN
   also carries the top plate of the centring cap and its metal-4 run across the axis.
-- 2.0 fF directly between TP and TN, besides the 8 fF centring cap.
+- 2.0 fF directly between TP and TN, besides the centring cap (8 fF in that extraction,
+  about 346 fF now).
 
 Open points
 ~~~~~~~~~~~
