@@ -31,15 +31,15 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavio
 GATES = [(side, pair) for pair in (1, 2, 3) for side in ("p", "n")]
 
 
-def windows(steps, wait=CODE_WAIT):
-    """Step times and measurement windows for a list of levels held in turn."""
+def windows(steps):
+    """Step times and measurement windows for a list of codes held in turn."""
     starts, spans = [], []
     time = 0.0
     for index in range(steps):
-        hold = START_WAIT if index == 0 else wait
+        wait = START_WAIT if index == 0 else CODE_WAIT
         starts.append(time)
-        spans.append((time + hold, time + hold + MEASURE))
-        time += hold + MEASURE
+        spans.append((time + wait, time + wait + MEASURE))
+        time += wait + MEASURE
     return starts, spans, time
 
 
@@ -60,11 +60,8 @@ def oxide_lines():
     return "\n".join(lines)
 
 
-def deck(title, codes, controls, vdd, header=None, oxide=False):
-    steps = max(len(codes), len(controls))
-    codes = codes + [codes[-1]] * (steps - len(codes))
-    controls = controls + [controls[-1]] * (steps - len(controls))
-    starts, spans, stop = windows(steps)
+def deck(title, codes, control, vdd, header=None, oxide=False):
+    starts, spans, stop = windows(len(codes))
     bits = {bit: [vdd if code >> bit & 1 else 0 for code in codes] for bit in range(3)}
     saves = "v(lp) v(ln)"
     if oxide:
@@ -81,7 +78,7 @@ Vtest test_drive 0 0
 Vb2 b2_drive 0 {pwl(starts, bits[2])}
 Vb1 b1_drive 0 {pwl(starts, bits[1])}
 Vb0 b0_drive 0 {pwl(starts, bits[0])}
-Vctrl vctrl_drive 0 {pwl(starts, controls)}
+Vctrl vctrl_drive 0 {control}
 .save {saves}
 .tran {STEP:g} {stop:.6g} 0 {STEP:g}
 .control
@@ -136,7 +133,7 @@ def room_header(folder):
 
 def band_codes(vdd, header=None):
     """Frequency of every band code at TRIM_CONTROL, stepped in one transient."""
-    text, spans = deck(f"JACL band codes at {TRIM_CONTROL} V", CODES, [TRIM_CONTROL], vdd, header)
+    text, spans = deck(f"JACL band codes at {TRIM_CONTROL} V", CODES, TRIM_CONTROL, vdd, header)
     return frequencies("codes", text, spans)[1]
 
 
@@ -159,7 +156,7 @@ def main():
     # the frozen rows need only the working range
     levels = CONTROLS if args.frozen else SWEEP
     jobs = [(f"tuning_{round(level * 1000)}mv",) + deck(f"JACL band code {code} at {level} V",
-                                                       [code], [level], vdd, oxide=True)
+                                                       [code], level, vdd, oxide=True)
             for level in levels]
     runs = side_by_side(jobs)
     sweep = {level: freqs[0] for level, (_, freqs) in zip(levels, runs)}

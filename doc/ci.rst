@@ -11,10 +11,11 @@ into ``build/layout``, extracts them and folds their fingers into ``build/merged
 FAIL. SIGNOFF OPEN, where every failure stands in ``signoff/pending``, passes.
 
 The sign-off run holds 9 trim runs (four corners and five mismatch samples at tt), three
-frozen-trim runs, four each of the normal, test-mode, core, bias, ladder, bank, buffer and
-prescaler benches, one start-up run at ss_cold, and the planted fault's four core runs. The
-trim and frozen benches are the long pole: each runs two code transients side by side and a
-tuning sweep of about 1.9 us, 15 to 25 minutes a run when the machine is full.
+frozen-trim runs, four each of the normal, enable, test-mode, core, bias, ladder, bank,
+buffer and prescaler benches, one start-up run at ss_cold, and the planted fault's four core
+runs. The trim and frozen benches are the long pole. Each steps the eight codes in one
+transient of about 1 us and then starts every control level in a transient of its own
+(eight levels for trim, six for frozen), four at a time, all at a 10 ps step.
 
 Wall time on 8 cores:
 
@@ -23,9 +24,13 @@ Wall time on 8 cores:
 
    * - run
      - wall time
-   * - ``.ci/run`` in a clean clone with an empty HOME (SIGNOFF OPEN for jacl, SIGNOFF PASS
-       for the three drawn blocks, exit 0)
+   * - ``.ci/run`` in a clean clone with an empty HOME, before the trim bench was reworked
+       (SIGNOFF OPEN for jacl, SIGNOFF PASS for the three drawn blocks, exit 0)
      - 46.3 min (2776 s)
+   * - the same, with the reworked trim bench and the narrower PMOS pair (SIGNOFF OPEN for
+       jacl, SIGNOFF PASS for the three drawn blocks, exit 0)
+     - 26.0 min (1557 s)
 
-This is over the 30 minutes that CI aims at. The trim windows had to grow to four VCTRL
-time constants to settle (doc/design_notes.rst), and the frozen trim adds three runs.
+The spec check of jacl took 23.3 minutes of that run. The build, the tests and the sign-off
+of the three drawn blocks took the rest. ``doc/design_notes.rst`` ("Trim and frozen runs too long for CI") gives the
+changes.

@@ -47,122 +47,128 @@ the same netlist. Figures that miss their limit are marked and stand in signoff/
      - ff_cold
      - limit
    * - frequency, code 4, 0.9 V (GHz)
-     - 2.447
-     - 2.552
-     - 2.390
-     - 2.473
+     - 2.434
+     - 2.448
+     - 2.370
+     - 2.480
      - 2.400 to 2.4835 at tt
    * - trimmed code
      - 4
-     - 6
-     - 3
+     - 4
+     - 2
      - 5
      -
    * - trim error at 0.9 V (MHz)
-     - +5.0
-     - +15.3
-     - -9.9
-     - -1.3
+     - -8.0
+     - +5.6
+     - +12.4
+     - +4.3
      -
    * - lowest frequency, 1.4 V (GHz)
-     - 2.373
-     - 2.371
-     - 2.357
-     - 2.370
+     - 2.360
+     - 2.359
+     - 2.377
+     - 2.375
      - at most 2.400
    * - highest frequency, 0.4 V (GHz)
-     - 2.518
-     - 2.541
-     - 2.507
-     - 2.508
+     - 2.509
+     - 2.535
+     - 2.535
+     - 2.519
      - at least 2.4835
    * - Kvco max over min
-     - 1.39
-     - 1.19
-     - 1.28
-     - 1.51
+     - 1.31
+     - 1.18
+     - 1.25
+     - 1.40
      - at most 1.6 (1.3 stretch at tt)
    * - weakest Kvco step (MHz/V)
-     - 116
-     - 156
-     - 131
-     - 103
+     - 125
+     - 161
+     - 139
+     - 117
      -
    * - strongest Kvco step (MHz/V)
-     - 161
-     - 185
-     - 168
-     - 156
+     - 164
+     - 191
+     - 174
+     - 164
      -
    * - largest band step (MHz)
-     - 44.5
-     - 59.9
-     - 48.9
-     - 38.7
+     - 44.2
+     - 55.3
+     - 48.3
+     - 39.3
      -
    * - frequency at 0 V control (GHz)
-     - 2.528
-     - 2.550
-     - 2.522
-     - 2.516
+     - 2.521
+     - 2.545
+     - 2.552
+     - 2.530
      - at least 2.4835
    * - varactor oxide over the sweep (V)
      - 1.80
-     - 1.63
+     - 1.77
      - 1.97
-     - 1.71
+     - 1.74
+     - at most 1.98
+   * - varactor oxide from EN, VCTRL at 1.6 V (V)
+     - 2.31 (missed)
+     - 2.20 (missed)
+     - 2.19 (missed)
+     - 2.38 (missed)
      - at most 1.98
    * - frozen code, lowest frequency (GHz)
      - (band_low)
-     - 2.413 (missed)
-     - 2.281
-     - 2.432 (missed)
+     - 2.4025 (missed)
+     - 2.3368
+     - 2.4061 (missed)
      - at most 2.400
    * - frozen code, highest frequency (GHz)
      - (band_high)
-     - 2.591
-     - 2.419 (missed)
-     - 2.580
+     - 2.5865
+     - 2.4875
+     - 2.5555
      - at least 2.4835
    * - power, test mode off (mW)
-     - 11.28
-     - 6.47
-     - 9.99
-     - 13.19
+     - 11.07
+     - 6.30
+     - 9.77
+     - 12.96
      - at most 16 at tt
    * - buffer swing (mVpp differential)
-     - 1589
-     - 1218
-     - 1354
-     - 1765
+     - 1598
+     - 1183
+     - 1349
+     - 1783
      - at least 400
    * - tank swing (mVpp differential)
      - 2298
-     - 1893
-     - 2198
-     - 2390
+     - 1809
+     - 2178
+     - 2407
      -
    * - worst gate oxide voltage, normal (V)
-     - 1.76
-     - 1.60
+     - 1.77
+     - 1.61
      - 1.60
      - 1.93
      - at most 1.98
    * - small-signal loop gain
-     - 3.17
-     - 2.84
-     - 2.65
-     - 3.73
+     - 3.13
+     - 2.57
+     - 2.62
+     - 3.55
      - at least 2.5
    * - tail current at the operating point (mA)
-     - 4.37
-     - 2.38
-     - 4.49
-     - 4.58
+     - 4.21
+     - 2.19
+     - 4.22
+     - 4.45
      -
    * - start-up to 90 % amplitude (ns)
      -
-     - 49.9
+     - 51.5
      -
      -
      - at most 100 at ss_cold
@@ -181,8 +187,8 @@ the same netlist. Figures that miss their limit are marked and stand in signoff/
    * - test mode to exact division (ns)
      - 9.3
      - 8.1
-     - 3.5
-     - 7.9
+     - 10.8
+     - 3.0
      - at most 500
    * - squarer phase margin (deg)
      - 110
@@ -192,8 +198,8 @@ the same netlist. Figures that miss their limit are marked and stand in signoff/
      - at least 60
    * - bank step, one LSB (fF)
      - 71.3
-     - 82.2
-     - 81.9
+     - 82.3
+     - 82.0
      - 61.4
      -
    * - bank switch oxide (V)
@@ -233,11 +239,17 @@ the same netlist. Figures that miss their limit are marked and stand in signoff/
      - 38
      - budget 17.8 (not met)
 
-The frozen rows trim each process at 27 C and 1.8 V and hold that code at the corner. They
-are missed at ss_cold and ff_cold (lowest frequency 2.413 and 2.432 GHz, above 2.400) and at
-ss_hot (highest frequency 2.419 GHz, below 2.4835).
+The frozen rows trim each process at 27 C and 1.8 V and hold that code at the corner. The
+lowest frequency is missed at ss_cold and ff_cold (2.4025 and 2.4061 GHz, above 2.400). The
+highest frequency holds at ss_hot by 4 MHz, because the room trim of the ss process sat
+7.4 MHz high. Three attempts on these rows are recorded in ``doc/attempts``.
 
-Over five fixed-seed mismatch samples at tt the Kvco ratio runs from 1.38 to 1.43 and the
+The enable bench starts the whole circuit from EN with VCTRL at 1.6 V and code 0. The core
+reaches full swing within about 50 ns, while VB3 takes about 200 ns to rise, so each pair
+briefly sees VCTRL and its gate swing over a well still near VSS. The varactor oxide then
+reaches 2.19 to 2.38 V, above the 1.98 V that the other rows hold.
+
+Over five fixed-seed mismatch samples at tt the Kvco ratio runs from 1.30 to 1.34 and the
 trimmed code stays 4.
 
 .. image:: tuning.png
@@ -257,8 +269,12 @@ ss, tt and ff and at -40, 27 and 125 C, and the Q of one varactor instance. The 
 Limitations
 -----------
 
-- A code trimmed once at 27 C does not cover the band at the temperature extremes. The
-  frequency of a frozen code falls about 1.2 to 1.6 MHz/K, more than the tuning range holds.
+- A code trimmed once at 27 C does not cover the band at the cold corners. A frozen code
+  still falls about 0.44 MHz/K at ss, and together with a room trim that can sit half a band
+  step off 2.442 GHz, that is more than the tuning range holds.
+- With VCTRL high at EN the varactor oxide passes 1.98 V for about 200 ns. The synthesizer
+  should hold VCTRL low for the first microsecond after EN, a case that has not been
+  simulated.
 - The ladder's common tap noise at 1 MHz is 37 to 71 nV/sqrt(Hz), against a budget of
   17.8 nV/sqrt(Hz) for the phase-noise limit.
 - jacl_bias starts in 83 ns at the slow-devices, fast-passives crossing (doc/crossings.rst).

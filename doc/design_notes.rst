@@ -307,6 +307,22 @@ changed.
   ratio at tt moved from 1.395 (stepped) to 1.406 (fresh starts), and the unused 0.2 V level
   is gone.
 
-The trim run at tt now takes 10.3 CPU minutes and 3.6 minutes of wall time (the same
+The trim run at tt then took 10.3 CPU minutes and 3.6 minutes of wall time (the same
 command). The frequencies of the normal and trim benches carry the same correction, and
-the test-mode bench runs at 10 ps too (settle time 9.16 ns against 9.34 ns at 5 ps).
+the test-mode bench runs at 10 ps too (settle time 9.16 ns against 9.34 ns at 5 ps). The
+codes now step in one transient rather than two, the frozen bench runs only the six levels
+of the working range, and the sizing tables run side by side, which took the build from
+about 2 minutes of tables to 40 s. ``.ci/run`` in a clean clone then took 26.0 minutes.
+
+Varactor oxide above the limit at enable
+----------------------------------------
+
+Every bench started the ladder from its operating point, so a start from EN with VCTRL
+already high was never simulated. The enable bench does that with VCTRL at 1.6 V and code 0.
+The core reaches full swing about 50 ns after EN, while VB1 takes about 50 ns and VB3 about
+200 ns to come up from VSS (ff_cold, 1 us run). In that window each pair sees VCTRL plus its
+gate swing over a well still near VSS, and the largest gate-to-well voltage is 2.19 to
+2.38 V over the corners against 1.98 V. Holding the tail until the taps are up would break
+the 100 ns start-up at ss_cold, so the fix must bring the taps up within the core's start.
+It is not made yet, and oxide_at_enable stands in signoff/pending.
+

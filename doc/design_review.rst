@@ -264,9 +264,9 @@ design to 1.97 nH and a 51:1 tail mirror.
      - medium
      - jacl_ladder has a start-up kick and reaches its taps within about 0.8 us of EN, and the
        trim sweep starts the oscillation with VCTRL at 1.6 V. The enable bench starts the
-       whole circuit from EN with VCTRL at 1.6 V and shows the case: 2.36 V at ff_cold and
-       2.21 V at ss_hot, because VB3 takes about 200 ns to rise while the tank is at full
-       swing after 50 ns. Not mended yet (signoff/pending).
+       whole circuit from EN with VCTRL at 1.6 V and shows the case: 2.19 to 2.38 V over the
+       corners, because VB3 takes about 200 ns to rise while the tank is at full swing after
+       50 ns. Not mended yet (signoff/pending).
      - oxide_at_enable (missed); ladder bench settle_ns; oxide_stress_tuning
    * - 30
      - The VCTRL load in the port table is too small (17.7 pF at cap high, not 12.7 pF).

@@ -32,7 +32,7 @@ def test_pwl_steps_in_order():
 def test_deck_drives_the_code_bits(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    text, spans = trim.deck("codes", [5, 2], [0.9], 1.8)
+    text, spans = trim.deck("codes", [5, 2], 0.9, 1.8)
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("Vb")}
     assert "PWL(0 1.8 " in lines["Vb2"] and lines["Vb2"].rstrip().endswith(" 0)")
     assert "PWL(0 0 " in lines["Vb1"] and lines["Vb1"].rstrip().endswith(" 1.8)")
@@ -69,7 +69,9 @@ def test_room_header_without_temperature_fails(tmp_path, monkeypatch):
 def test_sweep_deck_measures_every_varactor_gate(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    text, _ = trim.deck("sweep", [4], [0.0, 1.6], 1.8, oxide=True)
+    text, _ = trim.deck("sweep", [4], 1.6, 1.8, oxide=True)
+    assert "Vctrl vctrl_drive 0 1.6\n" in text
+    assert trim.measure.tran_step(text) == pytest.approx(trim.STEP)
     for side in "pn":
         for pair in (1, 2, 3):
             assert f"v(xdut.xvar.g{side}{pair}) - v(xdut.vb{pair})" in text

@@ -152,14 +152,13 @@ def main():
     gmid_keys = [(device, length, polarity, corner, temp)
                  for device, length, polarity in DEVICES for corner, temp in GMID_CORNERS]
     cv_keys = [(process, temp) for process in CV_PROCESSES for temp in CV_TEMPS]
-    jobs = ([lambda key=key: gmid_table(*key) for key in gmid_keys]
-            + [lambda key=key: cv_table(key[1], process=key[0]) for key in cv_keys]
-            + [lambda device=device: cv_table(27, *device) for device in Q_DEVICES])
     with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
-        results = list(pool.map(lambda job: job(), jobs))
-    gmid_results = results[:len(gmid_keys)]
-    cv_results = results[len(gmid_keys):len(gmid_keys) + len(cv_keys)]
-    quality = results[len(gmid_keys) + len(cv_keys):]
+        gmid_runs = [pool.submit(gmid_table, *key) for key in gmid_keys]
+        cv_runs = [pool.submit(cv_table, temp, process=process) for process, temp in cv_keys]
+        quality_runs = [pool.submit(cv_table, 27, width, fingers) for width, fingers in Q_DEVICES]
+        gmid_results = [run.result() for run in gmid_runs]
+        cv_results = [run.result() for run in cv_runs]
+        quality = [run.result() for run in quality_runs]
 
     # GM/ID TABLES
     gmid = {}

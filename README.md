@@ -41,25 +41,27 @@ missed.
 
 | figure | value | limit | bench |
 |---|---|---|---|
-| frequency, code 4, 0.9 V | 2.447 GHz | 2.400 to 2.4835 GHz | normal |
-| power, test mode off | 11.28 mW | at most 16 mW | normal |
-| buffer swing, differential | 1589 mVpp (1218 at ss_cold) | at least 400 mVpp | normal |
-| trimmed code | 4 (6 at ss_cold, 3 at ss_hot, 5 at ff_cold) | | trim |
-| lowest frequency, 1.4 V | 2.373 GHz (2.371 at most over the corners) | at most 2.400 GHz | trim |
-| highest frequency, 0.4 V | 2.518 GHz (2.507 at least over the corners) | at least 2.4835 GHz | trim |
-| Kvco max over min, 0.2 V steps | 1.39 (1.51 at ff_cold, 1.19 at ss_cold, 1.28 at ss_hot) | at most 1.6 (stretch 1.3) | trim |
-| Kvco, weakest and strongest step | -116 and -161 MHz/V | | trim |
-| Kvco ratio, five mismatch samples | 1.38 to 1.43 | at most 1.6 | trim |
-| frequency at 0 V control | 2.528 GHz (2.515 at least over the corners) | at least 2.4835 GHz | trim |
-| largest varactor oxide voltage, 1.6 to 0 V sweep | 1.80 V (1.97 at ss_hot) | at most 1.98 V | trim |
-| start-up to 90 % amplitude | 49.9 ns at ss_cold | at most 100 ns | startup |
+| frequency, code 4, 0.9 V | 2.434 GHz | 2.400 to 2.4835 GHz | normal |
+| power, test mode off | 11.07 mW | at most 16 mW | normal |
+| buffer swing, differential | 1598 mVpp (1183 at ss_cold) | at least 400 mVpp | normal |
+| trimmed code | 4 (4 at ss_cold, 2 at ss_hot, 5 at ff_cold) | | trim |
+| lowest frequency, 1.4 V | 2.360 GHz (2.377 at most over the corners) | at most 2.400 GHz | trim |
+| highest frequency, 0.4 V | 2.509 GHz (2.509 at least over the corners) | at least 2.4835 GHz | trim |
+| Kvco max over min, 0.2 V steps | 1.31 (1.18 at ss_cold, 1.25 at ss_hot, 1.40 at ff_cold) | at most 1.6 (stretch 1.3) | trim |
+| Kvco, weakest and strongest step | -125 and -164 MHz/V | | trim |
+| Kvco ratio, five mismatch samples | 1.30 to 1.34 | at most 1.6 | trim |
+| frequency at 0 V control | 2.521 GHz (2.521 at least over the corners) | at least 2.4835 GHz | trim |
+| largest varactor oxide voltage, 1.6 to 0 V | 1.80 V (1.97 at ss_hot) | at most 1.98 V | trim |
+| largest varactor oxide voltage from EN, VCTRL 1.6 V | 2.31 V (2.38 at ff_cold), missed | at most 1.98 V | enable |
+| start-up to 90 % amplitude | 51.5 ns at ss_cold | at most 100 ns | startup |
 | divide ratio in test mode | 16 at every corner | 15.99 to 16.01 | testmode |
 | bias start-up | 46.4 ns at ss_hot | at most 50 ns | bias |
-| small-signal loop gain | 3.17 (2.65 at ss_hot) | at least 2.5 | core |
+| small-signal loop gain | 3.13 (2.57 at ss_cold) | at least 2.5 | core |
 | largest gate oxide voltage, normal mode | 1.93 V at ff_cold | at most 1.98 V | normal |
 
-The frozen-trim rows (a code trimmed at 27 C and 1.8 V, held at the corner) are missed and
-stand in `signoff/pending`. The ladder's taps, loop margins, start-up and noise come from
+The frozen-trim rows (a code trimmed at 27 C and 1.8 V, held at the corner) miss the
+lowest frequency at ss_cold and ff_cold by 2.5 and 6.1 MHz and stand in `signoff/pending`
+with three recorded attempts. The ladder's taps, loop margins, start-up and noise come from
 `signoff sim signoff/jacl.toml ladder` at each corner and are in the datasheet.
 
 ## Use
@@ -91,7 +93,7 @@ bench at one corner is `make bench BENCH=trim CORNER=ss_cold`.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for analog and logic |
-| EN | in | CMOS | enables bias, core, ladder and buffer. The ladder taps settle within about 0.8 us of EN (ladder bench) |
+| EN | in | CMOS | enables bias, core, ladder and buffer. The ladder taps settle within about 0.8 us of EN (ladder bench). With VCTRL high at EN the varactor oxide passes 1.98 V for about 200 ns (enable bench, listed in signoff/pending). Until the taps come up faster, the synthesizer should hold VCTRL low for the first microsecond after EN. That case has not been simulated |
 | VCTRL | in | 0.4 to 1.4 V working, 0 to 1.6 V allowed | varactor gates through res_high_po only, about 19 pF behind 0.7 kohm with no DC load. Frequency falls as VCTRL rises. The synthesizer must clamp VCTRL to 0 to 1.6 V, because above that the lowest-tap pair's oxide passes 1.98 V. Below 0.4 V the curve folds back, but f at 0 V stays above 2.4835 GHz, so a loop that starts at 0 V climbs past the fold-back and locks |
 | B2 B1 B0 | in | CMOS | band code, 7 is the most capacitance (lowest frequency) |
 | TEST | in | CMOS | test mode: prescaler on |
