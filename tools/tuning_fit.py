@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from jacl_model import ANGLES, describing_capacitance
 CV_TABLE = ROOT / "doc" / "tables" / "cv_varactor.txt"
 CV_WIDTH = 10.0                  # um of the tabulated device
 UNIT_WIDTH = 20.0                # um of one varactor unit
@@ -23,7 +25,6 @@ TAP_FLOOR = 0.05                 # V, lowest tap at the hottest corner
 TAP_CEILING = 1.42               # V, highest tap at the coldest corner (1.62 V supply)
 BUILT_TAPS = (0.225, 0.869, 1.139)   # V at 27 C, ladder bench at tt
 BUILT_DRIFT = -1.77e-3               # V/K, ladder bench from -40 to 125 C
-ANGLES = np.linspace(0.0, 2 * np.pi, 64, endpoint=False)
 
 
 @dataclass(frozen=True)
@@ -92,8 +93,7 @@ def effective_capacitance(voltage, per_um, bias, amplitude):
     if swing.min() < voltage[0] - 0.2 or swing.max() > voltage[-1] + 0.2:
         raise ValueError(f"gate to well voltage {swing.min():.2f} to {swing.max():.2f} V "
                          "runs off the C-V table")
-    weight = 2 * np.sin(ANGLES) ** 2
-    return (np.interp(swing, voltage, per_um) * weight).mean(axis=1)
+    return describing_capacitance(np.interp(swing, voltage, per_um))
 
 
 # RESONATOR

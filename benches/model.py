@@ -1,0 +1,387 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "model")]
+import jacl_model
+import trim
+from jacl import measure, provenance
+
+FREQUENCY = jacl_model.TARGET            # frequency of the .ac points and of the core drive
+ARRAY_CONTROLS = np.round(np.arange(-0.3, 2.101, 0.05), 3)
+COMPARE_CONTROLS = (0.4, 0.9, 1.4)
+DRIVES = (0.4, 0.7, 1.0)                 # V peak differential at the sources
+SOURCE_OHMS = 25                         # each side of the core drive
+DRIVE_STOP = 15e-9
+DRIVE_CYCLES = 10                        # whole periods at the end of the drive run
+DRIVE_STEP = 1e-12
+WORKERS = 4
+GATES = [(side, pair) for pair in (1, 2, 3) for side in ("p", "n")]
+
+
+def includes():
+    return (f".include {os.environ['SIGNOFF_HEADER']}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n"
+            f".include {ROOT}/circuit/jacl_wires.spice\n")
+
+
+def run(name, text):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(trim.SPICEINIT)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, timeout=1800)
+    if done.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed in {folder}, see run.log")
+    return folder
+
+
+# VARACTOR ARRAY ON THE LADDER
+def array_deck(vdd):
+    sweep = []
+    for level in ARRAY_CONTROLS:
+        sweep.append(f"""alter vctrl dc = {level}
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+let y = -i(vtp)
+let yr = real(y)
+let yi = imag(y)
+let k1 = v(xvar.gp1) / v(tp)
+let k2 = v(xvar.gp2) / v(tp)
+let k3 = v(xvar.gp3) / v(tp)
+let k1r = real(k1)
+let k1i = imag(k1)
+let k2r = real(k2)
+let k2i = imag(k2)
+let k3r = real(k3)
+let k3i = imag(k3)
+echo "{level} $&yr $&yi $&k1r $&k1i $&k2r $&k2i $&k3r $&k3i" >> array.txt""")
+    body = "\n".join(sweep)
+    return f"""JACL model: varactor array on the ladder's taps, differential admittance by control
+{includes()}
+Vdd vdd 0 {vdd}
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+XLAD vdd 0 en vb1 vb2 vb3 jacl_ladder
+Vctrl vctrl 0 0.9
+XVAR tp tn vctrl vb1 vb2 vb3 0 jacl_varactor
+
+* TANK SIDES
+* The coupling caps block DC, so any tank common mode serves.
+Vcm cm 0 0.9
+Vtp tp cm dc 0 ac 0.5
+Vtn tn cm dc 0 ac 0.5 180
+
+.control
+op
+let tap1 = v(vb1)
+let tap2 = v(vb2)
+let tap3 = v(vb3)
+echo "# frequency_hz {FREQUENCY:g}" > array.txt
+echo "# taps_v $&tap1 $&tap2 $&tap3" >> array.txt
+{body}
+.endc
+.end
+"""
+
+
+# BANK, BUFFER, PRESCALER INPUT, WIRES AND COIL
+def rest_deck(vdd):
+    sweep = []
+    for code in jacl_model.CODES:
+        levels = [vdd if code >> bit & 1 else 0 for bit in (2, 1, 0)]
+        sweep.append(f"""alter vb2 dc = {levels[0]}
+alter vb1 dc = {levels[1]}
+alter vb0 dc = {levels[2]}
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+let y = -i(vtp)
+let yr = real(y)
+let yi = imag(y)
+echo "{code} $&yr $&yi" >> rest.txt""")
+    body = "\n".join(sweep)
+    return f"""JACL model: tank load of the bank by code, the buffer and the wiring, and the coil
+{includes()}
+Vdd vdd 0 {vdd}
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vtest test_drive 0 0
+Rtest test_drive test 1k
+XBIAS vdd 0 en itail ibuf ipre jacl_bias
+XBUF vdd 0 tp tn ibuf outp outn jacl_buffer
+XPRE vdd 0 test ipre outp outn div jacl_prescaler
+XWIRE tp tn outp outn 0 jacl_wires
+Cop outp 0 50f
+Con outn 0 50f
+Cdiv div 0 5f
+
+* TAIL DIODE
+* The core itself is characterised on its own, so its tail mirror input sits on a tied-off copy.
+XCORE vdd 0 itail corecm corecm jacl_core
+Vcore corecm 0 0.6
+
+* BAND CODE
+Vb2 b2_drive 0 0
+Vb1 b1_drive 0 0
+Vb0 b0_drive 0 0
+Rb2 b2_drive b2 1k
+Rb1 b1_drive b1 1k
+Rb0 b0_drive b0 1k
+XBANK tp tn b2 b1 b0 vdd 0 jacl_bank
+
+* TANK SIDES
+Vcm cm 0 0.9
+Vtp tp cm dc 0 ac 0.5
+Vtn tn cm dc 0 ac 0.5 180
+
+* COIL
+XCOIL coil 0 jacl_coil
+Icoil 0 coil dc 0 ac 1
+
+.control
+op
+echo "# frequency_hz {FREQUENCY:g}" > rest.txt
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+let omega = 2 * pi * {FREQUENCY:g}
+let coil_r = real(v(coil))
+let coil_l = imag(v(coil)) / omega
+echo "# coil_h_ohm $&coil_l $&coil_r" >> rest.txt
+{body}
+.endc
+.end
+"""
+
+
+# CORE
+def core_loads(vdd, tank_p, tank_n):
+    """Bias, with the buffer and prescaler on its other outputs, and the core on tank_p, tank_n."""
+    return f"""Vdd vdd 0 {vdd}
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vtest test_drive 0 0
+Rtest test_drive test 1k
+XBIAS vdd 0 en itail ibuf ipre jacl_bias
+XBUF vdd 0 bufcm bufcm ibuf outp outn jacl_buffer
+Vbuf bufcm 0 0.9
+XPRE vdd 0 test ipre outp outn div jacl_prescaler
+Cop outp 0 50f
+Con outn 0 50f
+XCORE vdd 0 itail {tank_p} {tank_n} jacl_core
+"""
+
+
+def core_deck(vdd, drive):
+    period = 1 / FREQUENCY
+    start = DRIVE_STOP - DRIVE_CYCLES * period
+    return f"""JACL model: core driven at {drive} V peak differential
+{includes()}
+{core_loads(vdd, "corep", "coren")}
+* DRIVE
+* The sources reach the tank through 25 ohm and a coupling cap, and the inductor between
+* the sides lets the core set its own common mode, as the coil does.
+Vsp srcp 0 dc 0 sin(0 {drive / 2} {FREQUENCY:g} 0 0 0)
+Vsn srcn 0 dc 0 sin(0 {drive / 2} {FREQUENCY:g} 0 0 180)
+Rsp srcp dp {SOURCE_OHMS}
+Rsn srcn dn {SOURCE_OHMS}
+Ccp dp tp 20p
+Ccn dn tn 20p
+Lcm tp tn 10n
+Vip tp corep 0
+Vin tn coren 0
+
+.save v(corep) v(coren) i(vip) i(vin)
+.tran {DRIVE_STEP:g} {DRIVE_STOP:g} {start:g} {DRIVE_STEP:g}
+.control
+run
+let vdiff = v(corep) - v(coren)
+let idiff = (i(vip) - i(vin)) / 2
+wrdata drive.txt vdiff idiff
+.endc
+.end
+"""
+
+
+def core_noise_deck(vdd):
+    return f"""JACL model: noise current of the core at its enabled operating point
+{includes()}
+{core_loads(vdd, "tp", "tn")}
+Lcm tp tn 10n
+Itest tp tn dc 0 ac 1
+
+.control
+noise v(tp, tn) itest dec 20 1k {FREQUENCY:g}
+setplot noise1
+let density = inoise_spectrum
+let points = length(frequency)
+let carrier = density[points - 1]
+wrdata core_noise.txt density
+echo "carrier $&carrier" > carrier.txt
+.endc
+.end
+"""
+
+
+def fundamental(time, value, frequency):
+    """Complex fundamental amplitude over whole periods on a uniform step."""
+    phase = 2 * math.pi * frequency * time
+    weight = np.gradient(time)
+    span = weight.sum()
+    return complex(2 * np.sum(value * np.cos(phase) * weight) / span,
+                   -2 * np.sum(value * np.sin(phase) * weight) / span)
+
+
+def core_point(folder):
+    time, waves = measure.read_columns(folder / "drive.txt", ["vdiff", "idiff"])
+    span = time[-1] - time[0]
+    if abs(span * FREQUENCY - DRIVE_CYCLES) > 0.05:
+        raise measure.MeasureError(f"{folder}: the drive window holds {span * FREQUENCY:.2f} periods")
+    voltage = fundamental(time, waves["vdiff"], FREQUENCY)
+    current = fundamental(time, waves["idiff"], FREQUENCY)
+    admittance = current / voltage
+    return abs(voltage), admittance.real, admittance.imag
+
+
+def flicker_corner(frequency, density):
+    """Highest frequency at which the noise power is twice its value at the carrier."""
+    power = np.asarray(density) ** 2
+    above = np.nonzero(power >= 2 * power[-1])[0]
+    return float(frequency[above[-1]]) if len(above) else 0.0
+
+
+# FREQUENCY NOISE OF THE TAPS AND GATE RESISTORS
+def noise_deck(vdd, slopes):
+    """Frequency noise at 1 MHz: each pair's Kvco weighs its mean gate voltage less its tap."""
+    sources, runs = [], []
+    for control, pairs in slopes.items():
+        name = f"fm{round(control * 1000)}"
+        terms = []
+        for pair, slope in zip((1, 2, 3), pairs):
+            terms += [(f"xvar.gp{pair}", slope / 2), (f"xvar.gn{pair}", slope / 2), (f"vb{pair}", -slope)]
+        nodes = " ".join(f"{node} 0" for node, _ in terms)
+        gains = " ".join(f"{gain:.6g}" for _, gain in terms)
+        sources.append(f"E{name} {name} 0 poly({len(terms)}) {nodes} 0 {gains}")
+        runs.append(f"""alter vctrl dc = {control}
+noise v({name}) vctrl lin 1 {jacl_model.OFFSET:g} {jacl_model.OFFSET:g}
+let density = onoise_spectrum
+echo "{control} $&density" >> fm_noise.txt
+setplot const""")
+    return f"""JACL model: frequency noise of the ladder taps and gate resistors at 1 MHz
+{includes()}
+Vdd vdd 0 {vdd}
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+XLAD vdd 0 en vb1 vb2 vb3 jacl_ladder
+* The loop filter's own noise belongs to the synthesizer, so VCTRL is a quiet source here.
+Vctrl vctrl 0 dc 0.9 ac 1
+Vcm tank 0 0.9
+XVAR tank tank vctrl vb1 vb2 vb3 0 jacl_varactor
+{chr(10).join(sources)}
+
+.control
+echo "# offset_hz {jacl_model.OFFSET:g}" > fm_noise.txt
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def read_noise(path, controls):
+    data, _ = jacl_model.read_table(path, 2)
+    found = {round(row[0], 3): row[1] for row in data}
+    if sorted(found) != sorted(round(c, 3) for c in controls):
+        raise measure.MeasureError(f"{path}: noise at {sorted(found)} V, expected {controls}")
+    if min(found.values()) <= 0:
+        raise measure.MeasureError(f"{path}: a frequency noise of zero or less")
+    return {control: found[round(control, 3)] ** 2 for control in controls}
+
+
+# CHARACTERISATION
+def characterise(vdd):
+    """Block runs at the corner, written as the model's tables in SIGNOFF_DIR."""
+    jobs = [("array", array_deck(vdd)), ("rest", rest_deck(vdd)),
+            ("core_noise", core_noise_deck(vdd))]
+    jobs += [(f"core_{round(drive * 1000)}mv", core_deck(vdd, drive)) for drive in DRIVES]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        folders = dict(zip([name for name, _ in jobs], pool.map(lambda job: run(*job), jobs)))
+
+    out = Path(os.environ["SIGNOFF_DIR"])
+    for table in ("array", "rest"):
+        (out / f"{table}.txt").write_text((folders[table] / f"{table}.txt").read_text())
+    time, waves = measure.read_columns(folders["core_noise"] / "core_noise.txt", ["density"])
+    carrier = measure.read_labelled(folders["core_noise"] / "carrier.txt", "carrier", 1)[0]
+    corner = flicker_corner(time, waves["density"])
+    lines = [f"# frequency_hz {FREQUENCY:g}", f"# noise_a_corner_hz {carrier:.6g} {corner:.6g}"]
+    for drive in DRIVES:
+        amplitude, conductance, susceptance = core_point(folders[f"core_{round(drive * 1000)}mv"])
+        lines.append(f"{amplitude:.6g} {conductance:.6g} {susceptance:.6g}")
+    (out / "core.txt").write_text("\n".join(lines) + "\n")
+    return jacl_model.load(out, float(os.environ["SIGNOFF_TEMP"]))
+
+
+def typical_frequencies():
+    """Tank frequencies of the model at the corner of the environment: every band code at the
+    trim control, and the ends of the working range in the trimmed band."""
+    provenance.check_run()
+    oscillator = characterise(float(os.environ["SIGNOFF_VDD"]))
+    code, at_trim = oscillator.trim()
+    frequencies = {f"code{index}": value for index, value in at_trim.items()}
+    for control in (COMPARE_CONTROLS[0], COMPARE_CONTROLS[-1]):
+        frequencies[f"code{code}_{round(control * 1000)}mv"] = oscillator.frequency(code, control)
+    return frequencies
+
+
+def main():
+    argparse.ArgumentParser().parse_args()
+    corner = provenance.check_run()
+    vdd = float(corner["vdd"])
+    oscillator = characterise(vdd)
+    code, _ = oscillator.trim()
+
+    # TRANSISTOR FREQUENCIES IN THE TRIMMED BAND
+    jobs = [(f"circuit_{round(level * 1000)}mv",) + trim.deck(f"JACL band code {code} at {level} V",
+                                                            [code], level, vdd)
+            for level in COMPARE_CONTROLS]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        noise_job = pool.submit(lambda: run("fm_noise", noise_deck(
+            vdd, {level: oscillator.pair_kvco(code, level) for level in COMPARE_CONTROLS})))
+        circuit = [freqs[0] for _, freqs in pool.map(lambda job: trim.frequencies(*job), jobs)]
+        noise = read_noise(noise_job.result() / "fm_noise.txt", COMPARE_CONTROLS)
+
+    model = [oscillator.frequency(code, level) for level in COMPARE_CONTROLS]
+    errors = [100 * (m - c) / c for m, c in zip(model, circuit)]
+    noise_dbc = {level: oscillator.phase_noise(code, level, noise[level]) for level in COMPARE_CONTROLS}
+    point = oscillator.operating(code, jacl_model.TRIM_CONTROL)
+
+    figures = {
+        "freq_error_pct": max(abs(error) for error in errors),
+        "pn_1mhz_dbc": max(noise_dbc.values()),
+        "code": code,
+        "amplitude_v": point.amplitude,
+        "tank_rp_ohm": 1 / point.conductance,
+        "noise_factor": oscillator.noise_factor(point),
+        "flicker_corner_khz": oscillator.core.flicker_corner / 1e3,
+        "leeson_dbc": oscillator.leeson(code, jacl_model.TRIM_CONTROL),
+        "fm_noise_dbc": jacl_model.frequency_noise_dbc(noise[jacl_model.TRIM_CONTROL], jacl_model.OFFSET),
+        "kvco_mhz_v": oscillator.kvco(code, jacl_model.TRIM_CONTROL) / 1e6,
+        "array_fit_ff": oscillator.array.fit_error * 1e15,
+    }
+    for level, m, c, error in zip(COMPARE_CONTROLS, model, circuit, errors):
+        tag = f"{round(level * 1000)}mv"
+        figures[f"model_{tag}_ghz"] = m / 1e9
+        figures[f"circuit_{tag}_ghz"] = c / 1e9
+        figures[f"error_{tag}_pct"] = error
+        figures[f"pn_{tag}_dbc"] = noise_dbc[level]
+    for name, value in figures.items():
+        print(measure.format_figure(name, value))
+
+
+if __name__ == "__main__":
+    main()
