@@ -60,6 +60,13 @@ def write_frequencies(cases, path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def model_frequencies():
+    """The model's tank frequencies at the corner that signoff gives, from its own block runs."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model
+    return list(model.typical_frequencies().items())
+
+
 # OUTPUT PARSERS
 def summary_value(words, line, path):
     if len(words) != 3 or words[1] != "=":
@@ -227,7 +234,7 @@ def simulate(sources, folder, name, arguments, defines=()):
 # BENCH
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--frequencies", required=True, help="lines 'label frequency_hz'")
+    parser.add_argument("--frequencies", help="lines 'label frequency_hz', in place of the model")
     parser.add_argument("--out", help="working folder when SIGNOFF_DIR is unset")
     args = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR") or args.out
@@ -237,7 +244,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        cases = read_frequencies(args.frequencies)
+        cases = read_frequencies(args.frequencies) if args.frequencies else model_frequencies()
         write_frequencies(cases, folder / "frequencies.txt")
         log = simulate([BENCH, RTL], folder, "counter_tb", ["+frequencies=frequencies.txt"])
         bench = parse_bench(log, [label for label, _ in cases])

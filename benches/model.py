@@ -18,13 +18,13 @@ from jacl import measure, provenance
 FREQUENCY = jacl_model.TARGET            # frequency of the .ac points and of the core drive
 ARRAY_CONTROLS = np.round(np.arange(-0.3, 2.101, 0.05), 3)
 COMPARE_CONTROLS = (0.4, 0.9, 1.4)
-DRIVES = (0.4, 0.7, 1.0)                 # V peak differential at the sources
+DRIVES = (0.5, 0.85, 1.2)                # V peak differential at the sources
 SOURCE_OHMS = 25                         # each side of the core drive
 DRIVE_STOP = 15e-9
 DRIVE_CYCLES = 10                        # whole periods at the end of the drive run
 DRIVE_STEP = 1e-12
 WORKERS = 4
-GATES = [(side, pair) for pair in (1, 2, 3) for side in ("p", "n")]
+NOISE_OFFSETS = (1e4, 1e7)               # Hz
 
 
 def includes():
@@ -178,22 +178,26 @@ XCORE vdd 0 itail {tank_p} {tank_n} jacl_core
 """
 
 
-def core_deck(vdd, drive):
+def core_deck(vdd, drive, shunt):
     period = 1 / FREQUENCY
     start = DRIVE_STOP - DRIVE_CYCLES * period
     return f"""JACL model: core driven at {drive} V peak differential
 {includes()}
 {core_loads(vdd, "corep", "coren")}
+* TANK
+* The coil and a capacitor for the rest of the tank give the core its harmonic load.
+XCOIL tp tn jacl_coil
+Cshunt tp tn {shunt:.6g}
+
 * DRIVE
-* The sources reach the tank through 25 ohm and a coupling cap, and the inductor between
-* the sides lets the core set its own common mode, as the coil does.
+* The sources reach the tank through 25 ohm and a coupling cap each, which also loads the
+* tank common mode at twice the frequency with about 12 ohm.
 Vsp srcp 0 dc 0 sin(0 {drive / 2} {FREQUENCY:g} 0 0 0)
 Vsn srcn 0 dc 0 sin(0 {drive / 2} {FREQUENCY:g} 0 0 180)
 Rsp srcp dp {SOURCE_OHMS}
 Rsn srcn dn {SOURCE_OHMS}
 Ccp dp tp 20p
 Ccn dn tn 20p
-Lcm tp tn 10n
 Vip tp corep 0
 Vin tn coren 0
 
@@ -246,7 +250,9 @@ def core_point(folder):
     voltage = fundamental(time, waves["vdiff"], FREQUENCY)
     current = fundamental(time, waves["idiff"], FREQUENCY)
     admittance = current / voltage
-    return abs(voltage), admittance.real, admittance.imag
+    harmonics = [abs(fundamental(time, waves["vdiff"], order * FREQUENCY)) / abs(voltage)
+                 for order in jacl_model.HARMONICS]
+    return [abs(voltage), admittance.real, admittance.imag] + harmonics
 
 
 def flicker_corner(frequency, density):
@@ -257,71 +263,75 @@ def flicker_corner(frequency, density):
 
 
 # FREQUENCY NOISE OF THE TAPS AND GATE RESISTORS
-def noise_deck(vdd, slopes):
-    """Frequency noise at 1 MHz: each pair's Kvco weighs its mean gate voltage less its tap."""
-    sources, runs = [], []
-    for control, pairs in slopes.items():
-        name = f"fm{round(control * 1000)}"
-        terms = []
-        for pair, slope in zip((1, 2, 3), pairs):
-            terms += [(f"xvar.gp{pair}", slope / 2), (f"xvar.gn{pair}", slope / 2), (f"vb{pair}", -slope)]
-        nodes = " ".join(f"{node} 0" for node, _ in terms)
-        gains = " ".join(f"{gain:.6g}" for _, gain in terms)
-        sources.append(f"E{name} {name} 0 poly({len(terms)}) {nodes} 0 {gains}")
-        runs.append(f"""alter vctrl dc = {control}
-noise v({name}) vctrl lin 1 {jacl_model.OFFSET:g} {jacl_model.OFFSET:g}
-let density = onoise_spectrum
-echo "{control} $&density" >> fm_noise.txt
-setplot const""")
-    return f"""JACL model: frequency noise of the ladder taps and gate resistors at 1 MHz
+def noise_deck(vdd, control, slopes):
+    """Frequency noise over offset: each pair's Kvco weighs its mean gate voltage less its tap."""
+    terms = []
+    for pair, slope in zip((1, 2, 3), slopes):
+        terms += [(f"xvar.gp{pair}", slope / 2), (f"xvar.gn{pair}", slope / 2), (f"vb{pair}", -slope)]
+    nodes = " ".join(f"{node} 0" for node, _ in terms)
+    gains = " ".join(f"{gain:.6g}" for _, gain in terms)
+    return f"""JACL model: frequency noise of the ladder taps and gate resistors at {control} V
 {includes()}
 Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 XLAD vdd 0 en vb1 vb2 vb3 jacl_ladder
 * The loop filter's own noise belongs to the synthesizer, so VCTRL is a quiet source here.
-Vctrl vctrl 0 dc 0.9 ac 1
+Vctrl vctrl 0 dc {control} ac 1
 Vcm tank 0 0.9
 XVAR tank tank vctrl vb1 vb2 vb3 0 jacl_varactor
-{chr(10).join(sources)}
+Efm fm 0 poly({len(terms)}) {nodes} 0 {gains}
 
 .control
-echo "# offset_hz {jacl_model.OFFSET:g}" > fm_noise.txt
-{chr(10).join(runs)}
+noise v(fm) vctrl dec 10 {NOISE_OFFSETS[0]:g} {NOISE_OFFSETS[1]:g}
+setplot noise1
+wrdata fm_noise.txt onoise_spectrum
 .endc
 .end
 """
 
 
-def read_noise(path, controls):
-    data, _ = jacl_model.read_table(path, 2)
-    found = {round(row[0], 3): row[1] for row in data}
-    if sorted(found) != sorted(round(c, 3) for c in controls):
-        raise measure.MeasureError(f"{path}: noise at {sorted(found)} V, expected {controls}")
-    if min(found.values()) <= 0:
+def read_noise(path):
+    """Offsets and the frequency-noise density in Hz^2/Hz."""
+    time, waves = measure.read_columns(path, ["density"])
+    if time[0] > jacl_model.OFFSET or time[-1] < jacl_model.OFFSET:
+        raise measure.MeasureError(f"{path}: the offsets miss {jacl_model.OFFSET:g} Hz")
+    if np.min(waves["density"]) <= 0:
         raise measure.MeasureError(f"{path}: a frequency noise of zero or less")
-    return {control: found[round(control, 3)] ** 2 for control in controls}
+    return time, waves["density"] ** 2
+
+
+def at_offset(offsets, density, offset=jacl_model.OFFSET):
+    return float(np.exp(np.interp(np.log(offset), np.log(offsets), np.log(density))))
 
 
 # CHARACTERISATION
 def characterise(vdd):
     """Block runs at the corner, written as the model's tables in SIGNOFF_DIR."""
-    jobs = [("array", array_deck(vdd)), ("rest", rest_deck(vdd)),
-            ("core_noise", core_noise_deck(vdd))]
-    jobs += [(f"core_{round(drive * 1000)}mv", core_deck(vdd, drive)) for drive in DRIVES]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        folders = dict(zip([name for name, _ in jobs], pool.map(lambda job: run(*job), jobs)))
-
     out = Path(os.environ["SIGNOFF_DIR"])
-    for table in ("array", "rest"):
-        (out / f"{table}.txt").write_text((folders[table] / f"{table}.txt").read_text())
-    time, waves = measure.read_columns(folders["core_noise"] / "core_noise.txt", ["density"])
-    carrier = measure.read_labelled(folders["core_noise"] / "carrier.txt", "carrier", 1)[0]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        noise_job = pool.submit(run, "core_noise", core_noise_deck(vdd))
+        passive = list(pool.map(lambda job: run(*job), [("array", array_deck(vdd)), ("rest", rest_deck(vdd))]))
+        for folder, table in zip(passive, ("array", "rest")):
+            (out / f"{table}.txt").write_text((folder / f"{table}.txt").read_text())
+
+        # The drive sees the passive tank at the trim control and the middle code.
+        array = jacl_model.Array.read(out / "array.txt")
+        rest = jacl_model.Rest.read(out / "rest.txt")
+        differential = float(np.interp(jacl_model.TRIM_CONTROL, array.control, array.capacitance)
+                             + rest.capacitance[4])
+        jobs = [(f"core_{round(drive * 1000)}mv", core_deck(vdd, drive, differential))
+                for drive in DRIVES]
+        drives = list(pool.map(lambda job: run(*job), jobs))
+        noise_folder = noise_job.result()
+
+    time, waves = measure.read_columns(noise_folder / "core_noise.txt", ["density"])
+    carrier = measure.read_labelled(noise_folder / "carrier.txt", "carrier", 1)[0]
     corner = flicker_corner(time, waves["density"])
-    lines = [f"# frequency_hz {FREQUENCY:g}", f"# noise_a_corner_hz {carrier:.6g} {corner:.6g}"]
-    for drive in DRIVES:
-        amplitude, conductance, susceptance = core_point(folders[f"core_{round(drive * 1000)}mv"])
-        lines.append(f"{amplitude:.6g} {conductance:.6g} {susceptance:.6g}")
+    lines = [f"# frequency_hz {FREQUENCY:g}", f"# noise_a_corner_hz {carrier:.6g} {corner:.6g}",
+             f"# shunt_f {differential:.6g}"]
+    for folder in drives:
+        lines.append(" ".join(f"{value:.6g}" for value in core_point(folder)))
     (out / "core.txt").write_text("\n".join(lines) + "\n")
     return jacl_model.load(out, float(os.environ["SIGNOFF_TEMP"]))
 
@@ -345,15 +355,29 @@ def main():
     oscillator = characterise(vdd)
     code, _ = oscillator.trim()
 
-    # TRANSISTOR FREQUENCIES IN THE TRIMMED BAND
+    # TRANSISTOR FREQUENCIES AND FREQUENCY NOISE IN THE TRIMMED BAND
     jobs = [(f"circuit_{round(level * 1000)}mv",) + trim.deck(f"JACL band code {code} at {level} V",
                                                             [code], level, vdd)
             for level in COMPARE_CONTROLS]
+    noise_jobs = [(f"fm_noise_{round(level * 1000)}mv",
+                   noise_deck(vdd, level, oscillator.pair_kvco(code, level))) for level in COMPARE_CONTROLS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        noise_job = pool.submit(lambda: run("fm_noise", noise_deck(
-            vdd, {level: oscillator.pair_kvco(code, level) for level in COMPARE_CONTROLS})))
+        noise_runs = [pool.submit(run, *job) for job in noise_jobs]
         circuit = [freqs[0] for _, freqs in pool.map(lambda job: trim.frequencies(*job), jobs)]
-        noise = read_noise(noise_job.result() / "fm_noise.txt", COMPARE_CONTROLS)
+        spectra = {level: read_noise(job.result() / "fm_noise.txt")
+                   for level, job in zip(COMPARE_CONTROLS, noise_runs)}
+    noise = {level: at_offset(*spectra[level]) for level in COMPARE_CONTROLS}
+
+    # PHASE NOISE OVER OFFSET, FOR THE DATASHEET
+    # columns: offset in Hz, then Leeson's part, the frequency noise's part and the sum in dBc/Hz
+    for level, (offsets, density) in spectra.items():
+        lines = []
+        for offset, value in zip(offsets, density):
+            lee = oscillator.leeson(code, level, offset)
+            fm = jacl_model.frequency_noise_dbc(value, offset)
+            lines.append(f"{offset:.6g} {lee:.3f} {fm:.3f} {jacl_model.add_dbc(lee, fm):.3f}")
+        (Path(os.environ["SIGNOFF_DIR"]) / f"phase_noise_{round(level * 1000)}mv.txt").write_text(
+            "\n".join(lines) + "\n")
 
     model = [oscillator.frequency(code, level) for level in COMPARE_CONTROLS]
     errors = [100 * (m - c) / c for m, c in zip(model, circuit)]

@@ -326,3 +326,50 @@ gate swing over a well still near VSS, and the largest gate-to-well voltage is 2
 the 100 ns start-up at ss_cold, so the fix must bring the taps up within the core's start.
 It is not made yet, and oxide_at_enable stands in signoff/pending.
 
+
+Model read high where the core switches hardest
+-----------------------------------------------
+
+The first model balanced the fundamental only. Against the transistors at the trimmed code
+it read +0.17 % at tt, +0.51 % at ff_cold and -0.32 % at ss_cold (``signoff sim
+signoff/jacl.toml model`` at each corner). Taken at the amplitude of the transistor run, its
+error followed the third harmonic of the tank voltage (3.6 % at tt, 4.6 % at ff_cold, 0.2 %
+at ss_cold) and matched -1/2 sum (n^2 - 1) (V_n/V_1)^2 within 0.05 %, which is
+Groszkowski's shift. The core drive now runs on the coil with the rest of the tank's
+capacitance beside it, records V3/V1 and V5/V1, and the model takes the shift at its own
+amplitude, scaled by the ratio of the driven tank's capacitance to its own. The errors went
+to -0.09 % at tt, -0.39 % at ss_cold, -0.12 % at ss_hot and +0.16 % at ff_cold.
+
+Model frequency depends on how the core drive loads the common mode
+------------------------------------------------------------------
+
+The core drive reaches the tank through 25 ohm and 20 pF a side, which loads the tank
+common mode at twice the frequency with about 12 ohm. In the whole circuit that load is the
+array's and the bank's capacitance to ground (2.43 pF both sides together at tt, from an .ac
+run of the passive blocks). With a floating source and the measured split of the shunt into
+floating and grounded parts, the model read 0.23 to 0.68 % low at every corner (0.68 % at
+ff_cold, 0.4 V), so the 25 ohm drive is kept. A part of what the small-signal model leaves out
+is the ripple of the varactor wells at twice the frequency. The two sides of a pair sit at
+different points of the C-V curve, so the well takes a current at 2f. A whole-circuit run at
+ff_cold and 0.4 V with 1 nF from each tap to ground read 0.25 % lower than the circuit as
+built. The model does not hold the wells' or the gates' ripple at 2f, and its agreement at
+ss_cold (0.39 %) is the closest to the limit.
+
+Phase noise set by the taps, not the core
+-----------------------------------------
+
+The model's phase-noise estimate at ss_hot is -89.9 dBc/Hz at 1 MHz and 0.4 V control, and
+-100.7 dBc/Hz at 0.9 V. Its Leeson part is about -120 dBc/Hz. The rest is frequency noise from
+the ladder taps. At 0.4 V pair 1 alone carries about -190 MHz/V, and VB1 has about
+150 nV/sqrt(Hz) at 1 MHz (ladder bench, tt), which gives about -94 dBc/Hz on its own. The
+ladder bench's budget held only the mean of the three taps (44 nV/sqrt(Hz) at tt), but the
+pairs' slopes differ by a factor of ten across the range, so each tap's own noise counts. The
+ladder must come down by about 15 dB at 1 MHz, and phase_noise stands in signoff/pending.
+
+Counter increment too slow for DIV at the slow corner
+-----------------------------------------------------
+
+The stock flow maps ``count + 1`` onto a ripple chain of half-adder cells, which took 7.8 ns
+at ss, 1.60 V and -40 C against the 5.5 ns DIV period. With the half-adder map turned off in
+flow/config.mk, synthesis builds a faster increment and the routed design has 1.68 ns of
+setup slack at the slow corner.

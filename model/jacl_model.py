@@ -10,6 +10,7 @@ TARGET = 2.442e9
 TRIM_CONTROL = 0.9
 CODES = tuple(range(8))
 OFFSET = 1e6                        # phase-noise offset of the specification
+HARMONICS = (3, 5)                  # odd harmonics of the tank voltage that pull the frequency
 ANGLES = np.linspace(0.0, 2 * np.pi, 128, endpoint=False)
 GATE_STEPS = 64                     # integration steps of a gate excursion over half a swing
 AMPLITUDE_REACH = 0.2               # share of the driven span the amplitude may lie outside
@@ -33,6 +34,13 @@ def coil_conductance(inductance, resistance, frequency):
     """Parallel loss conductance of the coil: Re 1/(R + jwL)."""
     reactance = 2 * math.pi * frequency * inductance
     return resistance / (resistance ** 2 + reactance ** 2)
+
+
+def groszkowski(ratios):
+    """Relative frequency shift of a tank whose voltage holds odd harmonics V_n / V_1 = r_n:
+    the tank's reactive power, weighted by harmonic order, must sum to zero, so
+    dw / w = -1/2 sum (n^2 - 1) r_n^2."""
+    return -0.5 * sum((order ** 2 - 1) * ratio ** 2 for order, ratio in ratios.items())
 
 
 def describing_capacitance(capacitance):
@@ -203,22 +211,30 @@ class Core:
     amplitude: np.ndarray            # differential fundamental amplitude, V peak
     conductance: np.ndarray          # fundamental conductance, S (negative)
     capacitance: np.ndarray          # fundamental capacitance, F
+    harmonics: dict                  # order: V_n / V_1 on the driven tank
+    shunt: float                     # capacitance of the driven tank beside the core, F
     noise: float                     # differential noise current density at the carrier, A/sqrt(Hz)
     flicker_corner: float            # Hz
 
     @classmethod
     def read(cls, path):
-        data, keys = read_table(path, 3)
+        data, keys = read_table(path, 3 + len(HARMONICS))
         frequency = key(keys, "frequency_hz", 1, path)[0]
         noise, corner = key(keys, "noise_a_corner_hz", 2, path)
+        shunt = key(keys, "shunt_f", 1, path)[0]
         data = data[np.argsort(data[:, 0])]
         if len(data) < 3 or np.any(np.diff(data[:, 0]) <= 0):
             raise ModelError(f"{path}: three distinct drive amplitudes needed")
         if np.any(data[:, 1] >= 0):
             raise ModelError(f"{path}: the core shows no negative conductance")
-        if noise <= 0 or corner < 0:
-            raise ModelError(f"{path}: noise of {noise} A/sqrt(Hz), corner {corner} Hz")
-        return cls(data[:, 0], data[:, 1], data[:, 2] / (2 * math.pi * frequency), noise, corner)
+        if noise <= 0 or corner < 0 or shunt <= 0:
+            raise ModelError(f"{path}: noise of {noise} A/sqrt(Hz), corner {corner} Hz, "
+                             f"shunt {shunt} F")
+        if np.any(data[:, 3:] < 0) or np.any(data[:, 3:] > 0.5):
+            raise ModelError(f"{path}: a harmonic ratio lies outside 0 to 0.5")
+        harmonics = {order: data[:, 3 + index] for index, order in enumerate(HARMONICS)}
+        return cls(data[:, 0], data[:, 1], data[:, 2] / (2 * math.pi * frequency), harmonics,
+                   shunt, noise, corner)
 
     def at(self, values, amplitude):
         """Linear in amplitude between the driven points, and along the end segments outside."""
@@ -226,6 +242,13 @@ class Core:
         index = int(np.clip(np.searchsorted(points, amplitude) - 1, 0, len(points) - 2))
         share = (amplitude - points[index]) / (points[index + 1] - points[index])
         return values[index] + share * (values[index + 1] - values[index])
+
+    def harmonic_ratios(self, amplitude, capacitance):
+        """V_n / V_1 on a tank of the given capacitance: the core's harmonic currents are those of
+        the driven run, and a tank is capacitive at its harmonics."""
+        driven = self.shunt + self.at(self.capacitance, amplitude)
+        return {order: max(0.0, self.at(ratios, amplitude)) * driven / capacitance
+                for order, ratios in self.harmonics.items()}
 
     def limit_amplitude(self, load):
         """Amplitude at which the core's conductance cancels the tank's: Gm(A) Rp = 1."""
@@ -267,7 +290,8 @@ class Oscillator:
             capacitance = (self.array.capacitance_at(control, amplitude)
                            + self.rest.capacitance[code]
                            + self.core.at(self.core.capacitance, amplitude))
-            frequency = resonance(self.rest.inductance, self.rest.resistance, capacitance)
+            shift = groszkowski(self.core.harmonic_ratios(amplitude, capacitance))
+            frequency = resonance(self.rest.inductance, self.rest.resistance, capacitance) * (1 + shift)
         return Operating(frequency, amplitude, capacitance, load)
 
     def frequency(self, code, control):

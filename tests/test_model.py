@@ -70,7 +70,7 @@ def flat_ratios(control, ratio=0.8):
 
 
 def write_tank(folder, ratio=0.8, coupling=(4e-12, 1.5e-12, 1.8e-12), fixed=4e-14,
-               rest=1.0e-12, step=5e-14, noise=2e-11):
+               rest=1.0e-12, step=5e-14, noise=2e-11, harmonics=(0.0, 0.0), shunt=1.6e-12):
     """Tables of a tank whose array does not tune in the working range and whose core
     conductance is linear in amplitude."""
     lines = [f"# frequency_hz {FREQUENCY:g}", "# taps_v 0.2 0.9 1.1"]
@@ -83,9 +83,9 @@ def write_tank(folder, ratio=0.8, coupling=(4e-12, 1.5e-12, 1.8e-12), fixed=4e-1
     lines = [f"# frequency_hz {FREQUENCY:g}", f"# coil_h_ohm {COIL} {LOSS}"]
     lines += [f"{code} 2e-4 {OMEGA * (rest + code * step):.9g}" for code in range(8)]
     (folder / "rest.txt").write_text("\n".join(lines) + "\n")
-    lines = [f"# frequency_hz {FREQUENCY:g}", f"# noise_a_corner_hz {noise} 0"]
-    lines += [f"{amplitude} {-0.012 + 0.006 * amplitude:.6g} {OMEGA * 3e-13:.9g}"
-              for amplitude in (0.6, 1.0, 1.4)]
+    lines = [f"# frequency_hz {FREQUENCY:g}", f"# noise_a_corner_hz {noise} 0", f"# shunt_f {shunt}"]
+    lines += [f"{amplitude} {-0.012 + 0.006 * amplitude:.6g} {OMEGA * 3e-13:.9g} "
+              + " ".join(str(ratio) for ratio in harmonics) for amplitude in (0.6, 1.0, 1.4)]
     (folder / "core.txt").write_text("\n".join(lines) + "\n")
     return fixed + sum(c * (1 - ratio) / 2 for c in coupling)
 
@@ -107,6 +107,21 @@ def test_oscillator_of_a_known_tank(tmp_path):
     expected = 10 * math.log10(2 * factor * jacl_model.BOLTZMANN * temperature / power
                                * (1 + (point.frequency / (2 * quality * 1e6)) ** 2))
     assert oscillator.leeson(4, 0.9) == pytest.approx(expected, abs=1e-6)
+
+
+def test_groszkowski_known_answer():
+    assert jacl_model.groszkowski({3: 0.04}) == pytest.approx(-0.0064)
+    assert jacl_model.groszkowski({3: 0.04, 5: 0.01}) == pytest.approx(-0.0064 - 0.0012)
+
+
+def test_harmonics_pull_the_frequency_down(tmp_path):
+    array = write_tank(tmp_path)
+    plain = jacl_model.load(tmp_path, 27.0).frequency(4, 0.9)
+    # a driven tank of the same capacitance as the model's passes the ratios on unscaled
+    total = array + 1.0e-12 + 4 * 5e-14 + 3e-13
+    write_tank(tmp_path, harmonics=(0.04, 0.01), shunt=total - 3e-13)
+    pulled = jacl_model.load(tmp_path, 27.0).frequency(4, 0.9)
+    assert pulled / plain - 1 == pytest.approx(-0.0076, rel=1e-6)
 
 
 def test_trim_picks_the_nearest_code(tmp_path):
@@ -149,6 +164,7 @@ def test_missing_table_fails(tmp_path):
     ("rest.txt", "# coil_h_ohm", "# coil"),
     ("rest.txt", "\n7 ", "\n6 "),
     ("core.txt", "-0.0084", "0.0084"),
+    ("core.txt", "# shunt_f", "# shunt"),
     ("array.txt", "# taps_v 0.2 0.9 1.1", "# taps_v 0.2 0.9"),
 ])
 def test_garbled_table_fails(tmp_path, table, old, new):
@@ -185,10 +201,16 @@ def test_flicker_corner_of_a_known_spectrum():
     assert bench.flicker_corner(frequency, np.full_like(frequency, 1e-11)) == 0.0
 
 
-def test_noise_table_must_hold_every_control(tmp_path):
+def test_noise_spectrum_must_reach_the_offset(tmp_path):
     path = tmp_path / "fm_noise.txt"
-    path.write_text("# offset_hz 1e6\n0.4 38.4\n0.9 9.6\n")
-    with pytest.raises(Exception, match="expected"):
-        bench.read_noise(path, (0.4, 0.9, 1.4))
-    path.write_text("# offset_hz 1e6\n0.4 38.4\n0.9 9.6\n1.4 11\n")
-    assert bench.read_noise(path, (0.4, 0.9, 1.4))[0.4] == pytest.approx(38.4 ** 2)
+    offsets = np.logspace(4, 5.5, 16)
+    path.write_text("".join(f"{f:.6e} {10.0:.6e}\n" for f in offsets))
+    with pytest.raises(Exception, match="miss"):
+        bench.read_noise(path)
+    offsets = np.logspace(4, 7, 31)
+    path.write_text("".join(f"{f:.6e} {1e4 / f:.6e}\n" for f in offsets))
+    found, density = bench.read_noise(path)
+    assert bench.at_offset(found, density) == pytest.approx((1e4 / 1e6) ** 2, rel=1e-4)
+    path.write_text("garbled\n")
+    with pytest.raises(Exception):
+        bench.read_noise(path)
