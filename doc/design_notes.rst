@@ -373,3 +373,34 @@ The stock flow maps ``count + 1`` onto a ripple chain of half-adder cells, which
 at ss, 1.60 V and -40 C against the 5.5 ns DIV period. With the half-adder map turned off in
 flow/config.mk, synthesis builds a faster increment and the routed design has 1.68 ns of
 setup slack at the slow corner.
+
+What the phase-noise estimate takes from .noise and what it assumes
+-------------------------------------------------------------------
+
+The model bench writes the estimate as Leeson's equation plus the frequency noise of the taps
+and gate resistors, at 1 MHz and over 10 kHz to 10 MHz.
+
+From ngspice runs at the corner:
+
+- the core's differential noise current at the carrier, from ``.noise`` of the core with its
+  bias at the enabled operating point, and its 1/f corner from the same sweep (the highest
+  frequency at which the noise power is twice its carrier value)
+- the tank's loss conductance (coil, array, bank, buffer and wiring from ``.ac``), which sets
+  Reff, the loaded Q and the noise of the tank itself
+- the amplitude, where the core's fundamental conductance from the driven runs cancels the
+  tank's
+- the frequency noise of the ladder, the tap reference and every Rb, from one ``.noise`` run of
+  the ladder with the varactor array, whose output is the sum of each pair's Kvco times its
+  mean gate voltage less its tap. Noise that is common to the taps and noise of each tap
+  alone are therefore counted with their correlation
+
+Assumed:
+
+- the noise factor is 1 plus the core's noise over the tank's, both at the operating point.
+  The oscillating core switches and is quieter than that over part of each cycle, which
+  ngspice can't show because it has no periodic noise analysis
+- the 1/f corner of the core's noise stands for the corner of Leeson's 1/f^3 region, and the
+  tail's noise converted up by the core's switching is left out
+- the pairs' slopes are those of the model at its own amplitude, taken as constant over the
+  offsets
+- VCTRL is a quiet source, because the loop filter's noise belongs to the synthesizer
