@@ -404,3 +404,28 @@ Assumed:
 - the pairs' slopes are those of the model at its own amplitude, taken as constant over the
   offsets
 - VCTRL is a quiet source, because the loop filter's noise belongs to the synthesizer
+
+Common tap noise from the ladder's core and the VB3 sink
+--------------------------------------------------------
+
+At ss_hot the mean of the three taps had 71 nV/sqrt(Hz) at 1 MHz (ladder bench). A
+per-device ``.noise`` run split it as follows:
+
+- 47 nV/sqrt(Hz) from the core's PTAT current. A current error common to both loops cancels in
+  the mean only while both loops track it, and M1, in triode at 48 mV when hot, had so little
+  gain that the VB1 loop crossed over at 1.3 MHz against 4 MHz for VB3.
+- 39 nV/sqrt(Hz) from the VB3 sink chain, which ran at one and two units in l = 1 standard
+  NMOS, dominated by 1/f noise.
+- the rest from the loop amplifiers' input pairs, R1 and R3, the VB1 source and E.
+
+M1 is now 160 um wide. The VB1 offset current, the VB3 sink (a 1:1 mirror at l = 2 with
+0.3 V of degeneration), the anchor and the loop amplifier tails run at four to eight units.
+With four times the amplifier current the Miller zero and the mirror poles moved down and the
+margins fell to 31 to 50 deg, so each loop got a nulling resistor in series with one of its
+compensation caps and a larger zero cap. The larger VL3 capacitance made the disable slow,
+so Mof3 is stronger and VL3 has its own pull-down. The mean tap noise is now 15 to
+25 nV/sqrt(Hz) over the corners, every margin is at least 70 deg, the taps moved by less than
+1 mV and the ladder draws 0.46 mA at tt (0.15 mA before), which takes the macro from 11.07 to
+11.63 mW (normal bench at tt). VB1 and VB3 alone stayed at about 194 and 174 nV/sqrt(Hz) at
+ss_hot, and the model's phase noise at 0.4 V went from -89.8 to -89.0 dBc/Hz while 0.9 V went
+from -100.8 to -103.9 dBc/Hz (model bench at ss_hot).
