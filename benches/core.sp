@@ -13,8 +13,13 @@ Vctrl vctrl_drive 0 0.9
 * differential test current across the tank
 Itest lp ln DC 0 AC 1
 
+* The counter's co-simulation starts once a process, so the deck runs one analysis and reads the
+* operating point that the .ac run keeps.
+.options keepopinfo
+
 .control
-op
+ac lin 401 1.8g 3.2g
+setplot op1
 let gmn = @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gmp = @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let idn = @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -22,7 +27,7 @@ let core_gm = (gmn + gmp) / 2
 let tail_vds = v(vdd) - v(xdut.xcore.tail)
 let tail_ma = 2 * idn * 1000
 
-ac lin 401 1.8g 3.2g
+setplot ac1
 * Itest draws from lp into ln, so the admittance seen by the tank is -I/V
 let admittance = -1 / (v(lp) - v(ln))
 let conductance = real(admittance)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from jacl import measure, provenance
+from jacl import measure, netlist, provenance
 
 TARGET = 2.442e9
 TRIM_CONTROL = 0.9
@@ -96,7 +96,9 @@ def simulate(name, text):
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(text)
+    # The top and the counter's model line are written into the deck, as signoff does for its own.
+    text = netlist.inline(text, ROOT, [ROOT / "circuit", ROOT / "build" / "counter"])
+    (folder / "run.sp").write_text(netlist.link_cosim(text, folder))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT, timeout=3600)

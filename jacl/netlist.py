@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -54,3 +55,42 @@ def subcircuits(text):
         elif body is not None:
             body.append(line)
     return cells
+
+
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+COSIM = re.compile(r'^(\.model\s.*ivlng.*sim_args\s*=\s*\[\s*")(/[^"]+)(")', re.IGNORECASE | re.MULTILINE)
+
+
+def inline(text, base, roots):
+    """The deck with every .include of a file under one of roots replaced by that file's own
+    text, nested includes resolved against the including file's folder."""
+    roots = [Path(root).resolve() for root in roots]
+
+    def expand(match):
+        path = (Path(base) / match.group(1).strip('"')).resolve()
+        if not any(path.is_relative_to(root) for root in roots):
+            return f".include {path}"
+        if not path.is_file():
+            raise NetlistError(f"{path} is missing")
+        return inline(path.read_text(), path.parent, roots)
+
+    return INCLUDE.sub(expand, text)
+
+
+def link_cosim(text, folder):
+    """ngspice lowers the case of a sim_args path, so every co-simulation that a deck names by
+    its absolute path is linked into the run folder under a lower-case name."""
+    count = 0
+
+    def link(match):
+        nonlocal count
+        target = Path(match.group(2))
+        if not target.is_file():
+            raise NetlistError(f"{target} is missing")
+        place = Path(folder) / f"cosim{count}.vvp"
+        count += 1
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f"{match.group(1)}./{place.name}{match.group(3)}"
+
+    return COSIM.sub(link, text)

@@ -52,3 +52,32 @@ def test_subcircuits_with_ports_and_defaults():
     assert defaults == {"w": "2"}
     assert len(body) == 2
     assert cells["other"][2] == ["C1 Z 0 1f"]
+
+
+# INCLUDES AND CO-SIMULATION
+def test_inline_expands_only_the_given_roots(tmp_path):
+    top = tmp_path / "circuit"
+    top.mkdir()
+    (top / "leaf.spice").write_text("R1 a b 1k\n")
+    (top / "top.spice").write_text(".include leaf.spice\nC1 a 0 1p\n")
+    deck = f"title\n.include {top}/top.spice\n.include /elsewhere/models.lib\n"
+    text = netlist.inline(deck, tmp_path, [top])
+    assert "R1 a b 1k" in text and "C1 a 0 1p" in text
+    assert ".include /elsewhere/models.lib" in text
+    (top / "leaf.spice").unlink()
+    with pytest.raises(netlist.NetlistError, match="missing"):
+        netlist.inline(deck, tmp_path, [top])
+
+
+def test_cosim_paths_are_linked_in_lower_case(tmp_path):
+    target = tmp_path / "Build" / "Counter.vvp"
+    target.parent.mkdir()
+    target.write_text("vvp")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    deck = f'.model logic d_cosim simulation="ivlng" sim_args=["{target}"] delay=10p\n'
+    text = netlist.link_cosim(deck, folder)
+    assert 'sim_args=["./cosim0.vvp"]' in text
+    assert (folder / "cosim0.vvp").resolve() == target.resolve()
+    with pytest.raises(netlist.NetlistError, match="missing"):
+        netlist.link_cosim(deck.replace("Counter", "Other"), folder)
