@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 COUNTER := build/counter
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all build layout extract netlists tables counter update test sim bench signoff check crossings fit clean
+.PHONY: all build layout extract netlists tables counter update test sim bench signoff check crossings fit plots clean
 
 all: build
 
@@ -109,6 +109,12 @@ check: build test
 # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 crossings: build
 	$(PYTHON) tools/crossings.py
+
+# the datasheet's plots and characteristics table from a sign-off run's folders
+RUN ?= build/signoff/jacl/spec
+plots:
+	$(PYTHON) tools/plot_datasheet.py $(RUN)
+	$(PYTHON) tools/datasheet_table.py $(RUN)/values.csv --out doc/characteristics.rst
 
 # resonator fit from the C-V table, into doc/tables/tuning_fit.txt
 fit:

@@ -83,8 +83,11 @@ blocks forced.
      - The core's large-signal capacitance differs from its operating-point value and moves
        with amplitude, so a fixed value cannot hold the model within 0.5 %.
      - medium
-     - Not built yet. The model will take Gm(A) and C(A) from driven transients.
-     - model_frequency (pending)
+     - The model takes Gm(A), C(A) and the odd harmonics from driven transients of the core
+       on the coil at three amplitudes, and the array's C-V from .ac, averaged over each
+       pair's gate swing through its Cc. It agrees with the transistors within 0.39 % at
+       every corner (model bench).
+     - model_frequency at every corner
    * - 10
      - The run-time estimate counted only the trim bench, and the test-mode run was shorter
        than the settling limit.
@@ -125,10 +128,11 @@ blocks forced.
      - The reference noise moves all three taps together through the whole Kvco, and alone
        can reach the phase-noise limit.
      - high
-     - The ladder bench prints the common tap noise at 1 MHz with its budget and the
-       thermal noise of one Rb. The common noise is over its budget (row 31). The model must
-       add it (pending).
-     - ladder bench tap_noise_nv and tap_noise_budget_nv; phase_noise (pending)
+     - The model's frequency noise comes from one .noise run of the ladder and the array
+       whose output is the sum of each pair's Kvco times its gate less its tap, so common and
+       separate tap noise and every Rb count with their correlation. Each tap's own noise
+       sets the estimate, which misses the limit (signoff/pending).
+     - phase_noise (missed); ladder bench tap_noise_nv and vbN_noise_nv
    * - 16
      - With a 0.85 V tank swing the low-tap pair sees its gate reach the inversion edge at
        1.4 V control, more so when hot.
@@ -147,10 +151,10 @@ blocks forced.
      - The counter can miss the TEST edge when CLK_REF stops between measurements, and it
        counts before the oscillator runs when TEST rises before EN.
      - high
-     - Not built yet. The counter must be held in asynchronous reset while EN or TEST is low
-       and released synchronously to CLK_REF, with the settling wait counted from the
-       release.
-     - counter bench (pending)
+     - The counter is held in asynchronous reset while RST_N, EN or TEST is low and released
+       on CLK_REF, and its 16-cycle settling wait counts from the release.
+     - counter bench (CLK_REF stopped between measurements, TEST before EN, reset in the
+       gate); counter_reset
 
 Resonator change
 ----------------

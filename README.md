@@ -20,10 +20,12 @@ measure the frequency and trim the band code.
    jacl_bank       B2..B0, binary switched cap_mim_m3_1, fixed centring cap
    jacl_buffer     MIM coupling, divider bias, NMOS followers                            -> OUTP, OUTN
    jacl_prescaler  split-gate squarer, four TSPC divide-by-2 stages, header on TEST     -> DIV
-   jacl_counter    not built yet (SystemVerilog, sky130_fd_sc_hd)
+   jacl_counter    1024-cycle gate on CLK_REF, DIV count, serial frame (rtl/, sky130_fd_sc_hd) -> SDO, DONE
 ```
 
-Every block is one file in `circuit/`. `circuit/jacl_vco.spice` is the top and
+Every analog block is one file in `circuit/`, and the counter is `rtl/jacl_counter.sv`.
+`circuit/jacl_vco.spice` is the top. It runs the counter's Yosys netlist in Icarus under
+ngspice's d_cosim (`circuit/jacl_counter.spice`, built by `make counter`), and
 `circuit/jacl_wires.spice` holds the estimated wire load of the blocks that are not drawn
 yet. `circuit/jacl_varactor.spice` is typed out by `tools/make_varactor.py`; the other
 circuit files are hand-written. The drawn blocks come from `layout/jacl_layout.py`, and the
@@ -35,9 +37,9 @@ into the schematic's instances (`tools/merge_fingers.py`, `make extract`).
 The figures below are from one `.ci/run` of this tree in a clean clone (`signoff run
 signoff/jacl.toml`), at tt (1.8 V, 27 C) unless a corner is named. The core, the varactor
 array and the band bank are simulated from their extracted layouts (Magic, capacitance
-only), and the other blocks from their schematics with estimated wire loads. The model is
-not built. `doc/datasheet.rst` gives every corner, and `signoff/pending` lists what is still
-missed.
+only), and the other blocks from their schematics with estimated wire loads. The model
+(`model/jacl_model.py`) is built from block runs at each corner by the model bench.
+`doc/datasheet.rst` gives every corner, and `signoff/pending` lists what is still missed.
 
 | figure | value | limit | bench |
 |---|---|---|---|
@@ -74,6 +76,7 @@ On a fresh machine with the tools below, from the project's root:
     make extract  # extracts them and folds their fingers for the whole-circuit benches
     make crossings  # each block's shortest bench at the crossings of the ranges (outside CI)
     make fit      # the resonator fit from the C-V table (outside CI)
+    make plots RUN=build/signoff/jacl/spec   # the datasheet's plots from a sign-off run
 
 `make check` is the project's test command and the one that CI runs through `.ci/run`. One
 bench at one corner is `make bench BENCH=trim CORNER=ss_cold`.
@@ -85,8 +88,10 @@ bench at one corner is `make bench BENCH=trim CORNER=ss_cold`.
   the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
   failed stands in `signoff/pending`.
 - ngspice 45, with the sky130A PDK under `$PDK_ROOT`.
-- Python 3 with NumPy, pytest and gdstk (matplotlib only for the plots in `doc/tables`, and
-  the klayout module only for the layout plots in `doc`).
+- Icarus Verilog 13 and Yosys with read_slang, for the counter's benches and its co-simulation.
+- OpenROAD-flow-scripts in `$FLOW_HOME` with the sky130hd platform, for `flow/run.sh`.
+- Python 3 with NumPy, pytest and gdstk (matplotlib only for the plots in `doc`, and the
+  klayout module only for the layout plots).
 
 ## Ports
 
@@ -99,9 +104,10 @@ bench at one corner is `make bench BENCH=trim CORNER=ss_cold`.
 | TEST | in | CMOS | test mode: prescaler on |
 | LP, LN | analog | | tank nodes, to the lumped coil |
 | OUTP, OUTN | out | about 1.3 Vpp differential | buffer outputs, 50 fF load each |
-| DIV | out | CMOS | tank frequency over 16 in test mode, low otherwise |
-
-CLK_REF, RST_N, SDO and DONE belong to the counter, which is not built yet.
+| DIV | out | CMOS | tank frequency over 16 in test mode, low otherwise, and the counter's input |
+| CLK_REF | in | 16 MHz CMOS | tester reference, only in test mode |
+| RST_N | in | CMOS | counter reset, asynchronous. The counter is also held in reset while EN or TEST is low |
+| SDO, DONE | out | CMOS | the count, MSB first, one bit a CLK_REF cycle, with DONE high for the 16-bit frame |
 
 ## Modes
 
@@ -109,13 +115,16 @@ CLK_REF, RST_N, SDO and DONE belong to the counter, which is not built yet.
 |---|---|---|
 | 0 | x | off: bias, tail, ladder and buffer currents off, prescaler off, DIV low |
 | 1 | 0 | normal: oscillates, buffer drives OUTP and OUTN, prescaler off |
-| 1 | 1 | test: prescaler on, DIV runs at f/16 |
+| 1 | 1 | test: prescaler on, DIV runs at f/16, the counter measures once RST_N is high and shifts out |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuit/ | one subcircuit a block, and the top |
+| rtl/ | the counter |
+| model/ | the model of the oscillator |
+| flow/ | the counter's OpenROAD flow script, configuration and constraints |
 | layout/ | the layout script of the drawn blocks |
 | benches/ | ngspice testbenches, their post-processing and the trim command |
 | jacl/ | waveform measurements and the run checks that every bench uses |
