@@ -10,10 +10,11 @@ into ``build/layout``, extracts them and folds their fingers into ``build/merged
 ``signoff/jacl_varactor.toml`` and ``signoff/jacl_bank.toml``. The run fails on SIGNOFF
 FAIL. SIGNOFF OPEN, where every failure stands in ``signoff/pending``, passes.
 
-The sign-off run holds 9 trim runs (four corners and five mismatch samples at tt), three
-frozen-trim runs, four each of the normal, enable, test-mode, core, bias, ladder, bank,
-buffer and prescaler benches, one start-up run at ss_cold, and the planted fault's four core
-runs. The trim and frozen benches are the long pole. Each steps the eight codes in one
+The sign-off run holds 9 trim runs (four corners and five mismatch samples at tt, the samples
+on the working range only), three frozen-trim runs, four each of the normal, enable,
+test-mode, core, model, bias, ladder, bank, buffer and prescaler benches, one start-up run at
+ss_cold, one test-path run at tt, the counter bench and the OpenROAD flow once each, and the
+planted faults: four core runs, one counter run and four model runs. The trim and frozen benches are the long pole. Each steps the eight codes in one
 transient of about 1 us and then starts every control level in a transient of its own
 (eight levels for trim, six for frozen), four at a time, all at a 10 ps step.
 
@@ -30,7 +31,11 @@ Wall time on 8 cores:
    * - the same, with the reworked trim bench and the narrower PMOS pair (SIGNOFF OPEN for
        jacl, SIGNOFF PASS for the three drawn blocks, exit 0)
      - 26.0 min (1557 s)
+   * - the same, with the model, the counter, its flow and the test path (SIGNOFF OPEN for
+       jacl, SIGNOFF PASS for the three drawn blocks, exit 0). Two simulations of another
+       job ran beside it.
+     - 29.1 min (1744 s)
 
-The spec check of jacl took 23.3 minutes of that run. The build, the tests and the sign-off
-of the three drawn blocks took the rest. ``doc/design_notes.rst`` ("Trim and frozen runs too long for CI") gives the
+In the last run the spec check of jacl took 24.4 minutes and its faults 2.6 minutes. The
+build, the tests and the sign-off of the three drawn blocks took the rest. ``doc/design_notes.rst`` ("Trim and frozen runs too long for CI") gives the
 changes.

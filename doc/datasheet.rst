@@ -5,37 +5,178 @@ JACL is a 2.4 GHz LC VCO with a linearised tuning gain. A complementary lvt core
 PMOS tail drives a 1.97 nH lumped coil of Q = 8. Three pfet_01v8 varactor pairs hang on the
 tank through MIM coupling caps, with their gates on VCTRL through 4 kohm and their tied
 source, drain and n-well on the taps of jacl_ladder (0.225, 0.869 and 1.139 V at 27 C, each
-falling 1.77 mV/K with the varactor's accumulation knee). The knees of the pairs therefore
-fall at the bottom, the middle and the top of the 0.4 to 1.4 V control range at every
-temperature, and their slopes add to a nearly flat Kvco. Frequency falls as VCTRL rises. A
-3-bit MIM bank trims the band, and a source-follower buffer drives the synthesizer's
-divider. The core, the varactor array and the bank are drawn (doc/layout.rst).
+falling 1.77 mV/K with the varactor's accumulation knee). The knees of the pairs fall at the
+bottom, the middle and the top of the 0.4 to 1.4 V control range at every temperature, and
+their slopes add to a nearly flat Kvco. Frequency falls as VCTRL rises. A 3-bit MIM bank
+trims the band, and a source-follower buffer drives the synthesizer's divider. In test mode
+a squarer and a TSPC divide-by-16 feed a counter in sky130_fd_sc_hd, which measures the
+frequency over 1024 periods of a 16 MHz tester reference and shifts the count out. The core,
+the varactor array and the bank are drawn (doc/layout.rst).
 
-The ports and modes are in the README.
+Ports
+-----
 
-Trim
-----
+.. list-table::
+   :header-rows: 1
 
-The band is trimmed at 0.9 V control. The tester steps the band code and keeps the code
-whose frequency is nearest 2.442 GHz. Code 7 is the most capacitance and the lowest
-frequency. In the trim bench the codes step in two transients run side by side, and each
-control level from 1.6 V down to 0 V (0.2 V apart, 0.2 V itself left out) is then started
-in its own transient at the chosen code. A code trimmed at 27 C and 1.8 V
-does not hold the band at the temperature extremes (Limitations), so the trim must be
-repeated at the operating temperature.
+   * - pin
+     - direction
+     - level
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - one supply for analog and logic
+   * - EN
+     - in
+     - CMOS
+     - enables bias, core, ladder and buffer
+   * - VCTRL
+     - in
+     - 0.4 to 1.4 V working, 0 to 1.6 V allowed
+     - varactor gates through res_high_po, about 19 pF behind 0.7 kohm, no DC load.
+       Frequency falls as VCTRL rises
+   * - B2 B1 B0
+     - in
+     - CMOS
+     - band code, 7 is the most capacitance (lowest frequency)
+   * - TEST
+     - in
+     - CMOS
+     - test mode: prescaler on, counter enabled
+   * - LP, LN
+     - analog
+     -
+     - tank nodes, to the lumped coil
+   * - OUTP, OUTN
+     - out
+     - about 1.2 to 1.8 Vpp differential
+     - buffer outputs, 50 fF load each
+   * - DIV
+     - out
+     - CMOS
+     - tank frequency over 16 in test mode, low otherwise
+   * - CLK_REF
+     - in
+     - 16 MHz CMOS
+     - tester reference
+   * - RST_N
+     - in
+     - CMOS
+     - counter reset, asynchronous
+   * - SDO, DONE
+     - out
+     - CMOS
+     - count, MSB first, one bit a CLK_REF cycle, and the 16-cycle frame
 
-The synthesizer must clamp VCTRL to 0 to 1.6 V. Below 0.4 V the curve folds back, but the
-frequency at 0 V lies above the band, so a loop that starts at 0 V climbs past the fold-back
-and locks.
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - TEST
+     - state
+   * - 0
+     - x
+     - off: bias, tail, ladder and buffer currents off, prescaler off, DIV low, counter in reset
+   * - 1
+     - 0
+     - normal: oscillates, buffer drives OUTP and OUTN, prescaler off, counter in reset
+   * - 1
+     - 1
+     - test: prescaler on, the counter measures once RST_N is high and shifts the count out
+
+Tuning
+------
+
+The synthesizer must clamp VCTRL to 0 to 1.6 V, because above 1.6 V the lowest-tap pair's
+oxide passes 1.98 V. Below 0.4 V the curve folds back, but the frequency at 0 V lies above the
+band (at least 2.521 GHz), so a loop that starts at 0 V climbs past the fold-back and locks.
+The first plot shows every band code at tt from the model, with the transistor points of the
+trimmed band. The second gives Kvco between the 0.2 V steps of the trimmed band at every
+corner.
+
+.. image:: tuning_codes.png
+
+.. image:: kvco.png
+
+Trim procedure
+--------------
+
+The band is trimmed once on the tester, at the operating temperature of the part, through the
+test path. Each measurement is one frame of the counter.
+
+1. Apply VDD, hold RST_N low, and set EN high with VCTRL at 0.9 V from a source of at most
+   1 kohm. The control input is about 19 pF behind 0.7 kohm, so allow at least 1 us before the
+   first measurement.
+2. Set the band code B2..B0 to 0 and raise TEST. The prescaler starts, and the counter is held in
+   reset until RST_N is high.
+3. Run CLK_REF at 16 MHz and raise RST_N. The counter releases its reset on CLK_REF, waits 16
+   cycles for the prescaler to settle, counts DIV over exactly 1024 cycles and then shifts the
+   count out (frame timing below).
+4. Read the 16 bits on SDO while DONE is high. The tank frequency is count x 250 kHz
+   (count x 16 x 16 MHz / 1024).
+5. Lower TEST, or RST_N, to end the measurement. Step the code and repeat from step 2 for codes 1
+   to 7.
+6. Keep the code whose frequency is nearest 2.442 GHz (count 9768), and lower TEST for normal
+   operation.
+
+A frame takes 1045 CLK_REF cycles from the release of RST_N, TEST or EN to the first DONE edge,
+which is about 65.3 us at 16 MHz, so the eight codes take about 0.6 ms with the settling of
+step 1. CLK_REF may stop between measurements. The counter starts again from its reset whenever
+RST_N, EN or TEST goes low, so a stopped reference or a late EN never gives a short count.
+
+Counter frame timing
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - interval
+     - CLK_REF cycles
+     - time at 16 MHz
+   * - reset release (two-flop synchroniser)
+     - 2
+     - 125 ns
+   * - prescaler settling wait
+     - 16
+     - 1 us
+   * - gate (DIV rising edges counted)
+     - 1024
+     - 64 us
+   * - gate return to the reference domain
+     - 3
+     - 188 ns
+   * - frame (DONE high, SDO MSB first, one bit a cycle)
+     - 16
+     - 1 us
+
+SDO and DONE change on the rising edge of CLK_REF and are read by the tester on the next rising
+edge. The flow constrains them to settle within 12.5 ns of it.
 
 Characteristics
 ---------------
 
-The figures are from one ``.ci/run`` of this tree in a clean clone (``signoff run
-signoff/jacl.toml``). The core, the varactor array and the bank are simulated from their
-extracted layouts, the other blocks from their schematics with estimated wire loads. The
-ladder rows come from ``signoff sim signoff/jacl.toml ladder --samples 0`` at each corner on
-the same netlist. Figures that miss their limit are marked and stand in signoff/pending.
+Every figure below comes from one ``.ci/run`` of commit 999adb1 in a clean clone with an
+empty HOME (``signoff run signoff/jacl.toml``, 8 cores, 1744 s with another simulation
+running beside it). The source column says what each figure is made from:
+
+- extracted: the whole circuit on transistors, with the core, the varactor array and the bank
+  from their Magic extraction and the other blocks from their schematics with estimated wire
+  loads
+- schematic: the block alone from its schematic
+- model: ``model/jacl_model.py``, built from block runs at the same corner
+- logic bench and routed logic: the counter in Icarus, and its routed netlist in OpenROAD at
+  the slow and fast Liberty corners
+
+The mismatch row gives the five fixed-seed samples at tt. The rows frozen_fmin,
+oxide_at_enable and phase_noise miss their limits and stand in signoff/pending.
+
+.. include:: characteristics.rst
+
+Further figures of the same run:
 
 .. list-table::
    :header-rows: 1
@@ -45,216 +186,144 @@ the same netlist. Figures that miss their limit are marked and stand in signoff/
      - ss_cold
      - ss_hot
      - ff_cold
-     - limit
    * - frequency, code 4, 0.9 V (GHz)
      - 2.434
      - 2.448
      - 2.370
      - 2.480
-     - 2.400 to 2.4835 at tt
-   * - trimmed code
-     - 4
-     - 4
-     - 2
-     - 5
-     -
-   * - trim error at 0.9 V (MHz)
-     - -8.0
-     - +5.6
-     - +12.4
-     - +4.3
-     -
-   * - lowest frequency, 1.4 V (GHz)
-     - 2.360
-     - 2.359
-     - 2.377
-     - 2.375
-     - at most 2.400
-   * - highest frequency, 0.4 V (GHz)
-     - 2.509
-     - 2.535
-     - 2.535
-     - 2.519
-     - at least 2.4835
-   * - Kvco max over min
-     - 1.31
-     - 1.18
-     - 1.25
-     - 1.40
-     - at most 1.6 (1.3 stretch at tt)
-   * - weakest Kvco step (MHz/V)
-     - 125
-     - 161
-     - 139
-     - 117
-     -
-   * - strongest Kvco step (MHz/V)
-     - 164
-     - 191
-     - 174
-     - 164
-     -
+   * - trimmed code, trim error at 0.9 V (MHz)
+     - 4, -8.0
+     - 4, +5.5
+     - 2, +12.4
+     - 5, +4.4
+   * - weakest and strongest Kvco step (MHz/V)
+     - -125, -164
+     - -162, -191
+     - -139, -174
+     - -117, -164
    * - largest band step (MHz)
      - 44.2
      - 55.3
      - 48.3
      - 39.3
-     -
-   * - frequency at 0 V control (GHz)
-     - 2.521
-     - 2.545
-     - 2.552
-     - 2.530
-     - at least 2.4835
-   * - varactor oxide over the sweep (V)
-     - 1.80
-     - 1.77
-     - 1.97
-     - 1.74
-     - at most 1.98
-   * - varactor oxide from EN, VCTRL at 1.6 V (V)
-     - 2.31 (missed)
-     - 2.20 (missed)
-     - 2.19 (missed)
-     - 2.38 (missed)
-     - at most 1.98
-   * - frozen code, lowest frequency (GHz)
-     - (band_low)
-     - 2.4025 (missed)
-     - 2.3368
-     - 2.4061 (missed)
-     - at most 2.400
-   * - frozen code, highest frequency (GHz)
-     - (band_high)
-     - 2.5865
-     - 2.4875
-     - 2.5555
-     - at least 2.4835
    * - power, test mode off (mW)
-     - 11.07
-     - 6.30
-     - 9.77
-     - 12.96
-     - at most 16 at tt
-   * - buffer swing (mVpp differential)
-     - 1598
-     - 1183
-     - 1349
-     - 1783
-     - at least 400
+     - 11.63
+     - 6.75
+     - 10.18
+     - 13.69
    * - tank swing (mVpp differential)
      - 2298
      - 1809
      - 2178
      - 2407
-     -
-   * - worst gate oxide voltage, normal (V)
-     - 1.77
-     - 1.61
-     - 1.60
-     - 1.93
-     - at most 1.98
-   * - small-signal loop gain
-     - 3.13
-     - 2.57
-     - 2.62
-     - 3.55
-     - at least 2.5
-   * - tail current at the operating point (mA)
-     - 4.21
-     - 2.19
-     - 4.22
-     - 4.45
-     -
-   * - start-up to 90 % amplitude (ns)
-     -
-     - 51.5
-     -
-     -
-     - at most 100 at ss_cold
-   * - bias start-up (ns)
-     - 25.1
-     - 36.6
-     - 46.4
-     - 14.9
-     - at most 50
-   * - test mode, divide ratio
-     - 16
-     - 16
-     - 16
-     - 16
-     - 15.99 to 16.01
-   * - test mode to exact division (ns)
-     - 9.3
-     - 8.1
-     - 10.8
-     - 3.0
-     - at most 500
-   * - squarer phase margin (deg)
-     - 110
-     - 104
-     - 117
-     - 111
-     - at least 60
-   * - bank step, one LSB (fF)
-     - 71.3
-     - 82.3
-     - 82.0
-     - 61.4
-     -
-   * - bank switch oxide (V)
-     - 1.78
-     - 1.61
-     - 1.62
-     - 1.95
-     - at most 1.98
-   * - buffer rest level (mV)
-     - 537
-     - 345
-     - 397
-     - 712
-     - at least 300
+   * - tail current (mA) and loop gain
+     - 4.21, 3.13
+     - 2.19, 2.57
+     - 4.22, 2.62
+     - 4.45, 3.55
    * - ladder taps VB1, VB2, VB3 (V)
      - 0.225, 0.869, 1.139
-     - 0.347, 0.981, 1.248
-     - 0.051, 0.691, 0.960
-     - 0.338, 0.979, 1.248
-     -
-   * - ladder loop margins, core / VB1 / VB3 (deg)
-     - 67 / 63 / 64
-     - 65 / 65 / 67
-     - 72 / 79 / 65
-     - 65 / 61 / 63
-     - at least 60
-   * - ladder start-up from EN (ns)
-     - 500
-     - 625
-     - 809
-     - 373
-     - at most 1000
-   * - common tap noise at 1 MHz (nV/sqrt(Hz))
-     - 44
-     - 40
-     - 71
-     - 38
-     - budget 17.8 (not met)
+     - 0.347, 0.981, 1.247
+     - 0.050, 0.692, 0.960
+     - 0.339, 0.979, 1.248
+   * - ladder noise at 1 MHz, mean and VB1, VB2, VB3 alone (nV/sqrt(Hz))
+     - 19; 145, 47, 126
+     - 16; 128, 40, 108
+     - 25; 194, 64, 174
+     - 15; 114, 37, 97
+   * - ladder current (uA) and start from EN (ns)
+     - 461, 371
+     - 417, 447
+     - 375, 488
+     - 549, 282
+   * - model amplitude (V peak differential) and tank resistance (ohm)
+     - 1.19, 213
+     - 0.95, 213
+     - 1.17, 216
+     - 1.24, 217
+   * - model noise factor, Leeson part and frequency-noise part at 0.9 V (dBc/Hz)
+     - 7.2, -120.6, -105.9
+     - 5.3, -120.9, -113.3
+     - 6.9, -119.8, -104.0
+     - 7.5, -120.9, -107.4
+   * - model phase noise at 0.4, 0.9 and 1.4 V (dBc/Hz)
+     - -91.5, -105.8, -104.1
+     - -91.0, -112.6, -104.1
+     - -89.0, -103.9, -101.1
+     - -93.6, -107.2, -106.5
+   * - model against transistors at 0.4, 0.9 and 1.4 V (%)
+     - -0.09, -0.04, -0.06
+     - -0.39, -0.33, -0.18
+     - -0.11, -0.11, -0.12
+     - +0.01, +0.16, +0.11
 
 The frozen rows trim each process at 27 C and 1.8 V and hold that code at the corner. The
-lowest frequency is missed at ss_cold and ff_cold (2.4025 and 2.4061 GHz, above 2.400). The
-highest frequency holds at ss_hot by 4 MHz, because the room trim of the ss process sat
-7.4 MHz high. Three attempts on these rows are recorded in ``doc/attempts``.
+lowest frequency is missed at ss_cold and ff_cold (2.4024 and 2.4061 GHz, above 2.400). The
+highest frequency holds at ss_hot by 4 MHz. Three attempts on these rows are recorded in
+``doc/attempts``.
 
-The enable bench starts the whole circuit from EN with VCTRL at 1.6 V and code 0. The core
-reaches full swing within about 50 ns, while VB3 takes about 200 ns to rise, so each pair
-briefly sees VCTRL and its gate swing over a well still near VSS. The varactor oxide then
-reaches 2.19 to 2.38 V, above the 1.98 V that the other rows hold.
+Start-up
+--------
 
-Over five fixed-seed mismatch samples at tt the Kvco ratio runs from 1.30 to 1.34 and the
-trimmed code stays 4.
+The tank reaches 90 % of its final amplitude 52.0 ns after EN at ss_cold (extracted, same
+run). The enable bench starts the whole circuit from EN with VCTRL at 1.6 V and code 0. The
+core reaches full swing within about 50 ns, while VB3 takes about 120 ns to rise, so each pair
+briefly sees VCTRL and its gate swing over a well still low, and the varactor oxide reaches
+2.14 to 2.32 V, above the 1.98 V that the other rows hold.
 
-.. image:: tuning.png
+.. image:: startup.png
 
-The plot is made by ``tools/plot_tuning.py`` from the trim runs of the same ``.ci/run``.
+Phase noise
+-----------
+
+The phase noise is a model estimate, because ngspice has no periodic noise analysis. It is
+Leeson's equation with the noise factor, Reff and the amplitude from ``.noise`` and the
+driven core runs, plus the frequency noise of the ladder, the tap reference and every Rb
+through each pair's Kvco, from one ``.noise`` run of the ladder with the array
+(doc/design_notes.rst gives what is assumed). The limit is held at ss_hot, where the estimate
+is -89.0 dBc/Hz at 0.4 V, -103.9 at 0.9 V and -101.1 at 1.4 V against -106. The core's
+Leeson part is about -120 dBc/Hz. Each tap's own noise sets the rest, most of all VB1 through
+pair 1 at the bottom of the range.
+
+.. image:: phase_noise.png
+
+Test path and counter
+---------------------
+
+- The counter's self-checking bench (Icarus, RTL) reads every code at 0.9 V and the two ends
+  of the trimmed band at the model's tt frequencies within 0.81 counts, with no failed check.
+  It covers CLK_REF stopped between measurements, TEST raised before EN, and RST_N and TEST
+  low in the middle of the gate.
+- The reset test gives no unknown output on the RTL or on the Yosys netlist of
+  sky130_fd_sc_hd cells.
+- The stock OpenROAD flow routes the counter with no violation, with 1.68 ns of setup slack
+  (DIV at 5.5 ns) and 0.10 ns of hold slack over the slow (ss, 1.60 V, -40 C) and fast (ff,
+  1.95 V, -40 C) Liberty, with a 5 % derate. No Liberty covers 1.62 V, 1.98 V or 125 C.
+- The whole test path runs once on transistors at tt, with the counter's netlist in Icarus
+  under d_cosim and CLK_REF at 1 GHz to keep the gate at 1.024 us. It read 155 counts against
+  155.5.
+
+Crossings
+---------
+
+Each block's shortest bench was also run at the crossings of the specification's ranges
+(doc/crossings.rst).
+
+Limitations
+-----------
+
+- The phase-noise estimate misses -106 dBc/Hz by about 17 dB at 0.4 V control at ss_hot,
+  because each ladder tap carries 100 to 200 nV/sqrt(Hz) of its own noise at 1 MHz.
+- A code trimmed once at 27 C does not cover the band at the cold corners. A frozen code
+  falls about 0.44 MHz/K at ss, and together with a room trim that can sit half a band step
+  off 2.442 GHz, that is more than the tuning range holds. The trim must be repeated at the
+  operating temperature.
+- With VCTRL high at EN the varactor oxide passes 1.98 V for about 120 ns. The synthesizer
+  should hold VCTRL low for the first microsecond after EN, a case that has not been
+  simulated.
+- jacl_bias starts in 83 ns at the slow-devices, fast-passives crossing (doc/crossings.rst).
+- The model reads up to 0.39 % low (ss_cold), because it leaves out the ripple of the wells
+  and gates at twice the frequency.
 
 Sizing tables
 -------------
@@ -263,19 +332,8 @@ Sizing tables
 buffer and tail devices at tt, 27 C and ss, -40 C, the C-V table of one tied pfet_01v8 at
 ss, tt and ff and at -40, 27 and 125 C, and the Q of one varactor instance. The plots are
 ``doc/tables/gmid.png`` and ``doc/tables/cv_varactor.png``. ``tools/tuning_fit.py``
-(``make fit``) averages the C-V table over the gate swing and writes
-``doc/tables/tuning_fit.txt``, the best fit and the predicted Kvco of the resonator as built.
+(``make fit``) averages the C-V table over the gate swing with the model's describing
+function and writes ``doc/tables/tuning_fit.txt``.
 
-Limitations
------------
-
-- A code trimmed once at 27 C does not cover the band at the cold corners. A frozen code
-  still falls about 0.44 MHz/K at ss, and together with a room trim that can sit half a band
-  step off 2.442 GHz, that is more than the tuning range holds.
-- With VCTRL high at EN the varactor oxide passes 1.98 V for about 200 ns. The synthesizer
-  should hold VCTRL low for the first microsecond after EN, a case that has not been
-  simulated.
-- The ladder's common tap noise at 1 MHz is 37 to 71 nV/sqrt(Hz), against a budget of
-  17.8 nV/sqrt(Hz) for the phase-noise limit.
-- jacl_bias starts in 83 ns at the slow-devices, fast-passives crossing (doc/crossings.rst).
-- The model, the counter and its flow are not built yet.
+The plots above are made by ``tools/plot_datasheet.py`` and the characteristics table by
+``tools/datasheet_table.py`` (``make plots``) from the run folders of the same ``.ci/run``.
