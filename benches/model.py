@@ -33,6 +33,15 @@ def includes():
             f".include {ROOT}/circuit/jacl_wires.spice\n")
 
 
+def supply(vdd):
+    """Supply, EN and TEST held low, each through 1 kohm as in the whole circuit's fixture."""
+    return f"""Vdd vdd 0 {vdd}
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vtest test_drive 0 0
+Rtest test_drive test 1k"""
+
+
 def run(name, text):
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -68,9 +77,7 @@ echo "{level} $&yr $&yi $&k1r $&k1i $&k2r $&k2i $&k3r $&k3i" >> array.txt""")
     body = "\n".join(sweep)
     return f"""JACL model: varactor array on the ladder's taps, differential admittance by control
 {includes()}
-Vdd vdd 0 {vdd}
-Ven en_drive 0 {vdd}
-Ren en_drive en 1k
+{supply(vdd)}
 XLAD vdd 0 en vb1 vb2 vb3 jacl_ladder
 Vctrl vctrl 0 0.9
 XVAR tp tn vctrl vb1 vb2 vb3 0 jacl_varactor
@@ -110,11 +117,7 @@ echo "{code} $&yr $&yi" >> rest.txt""")
     body = "\n".join(sweep)
     return f"""JACL model: tank load of the bank by code, the buffer and the wiring, and the coil
 {includes()}
-Vdd vdd 0 {vdd}
-Ven en_drive 0 {vdd}
-Ren en_drive en 1k
-Vtest test_drive 0 0
-Rtest test_drive test 1k
+{supply(vdd)}
 XBIAS vdd 0 en itail ibuf ipre jacl_bias
 XBUF vdd 0 tp tn ibuf outp outn jacl_buffer
 XPRE vdd 0 test ipre outp outn div jacl_prescaler
@@ -163,11 +166,7 @@ echo "# coil_h_ohm $&coil_l $&coil_r" >> rest.txt
 # CORE
 def core_loads(vdd, tank_p, tank_n):
     """Bias, with the buffer and prescaler on its other outputs, and the core on tank_p, tank_n."""
-    return f"""Vdd vdd 0 {vdd}
-Ven en_drive 0 {vdd}
-Ren en_drive en 1k
-Vtest test_drive 0 0
-Rtest test_drive test 1k
+    return f"""{supply(vdd)}
 XBIAS vdd 0 en itail ibuf ipre jacl_bias
 XBUF vdd 0 bufcm bufcm ibuf outp outn jacl_buffer
 Vbuf bufcm 0 0.9
@@ -272,9 +271,7 @@ def noise_deck(vdd, control, slopes):
     gains = " ".join(f"{gain:.6g}" for _, gain in terms)
     return f"""JACL model: frequency noise of the ladder taps and gate resistors at {control} V
 {includes()}
-Vdd vdd 0 {vdd}
-Ven en_drive 0 {vdd}
-Ren en_drive en 1k
+{supply(vdd)}
 XLAD vdd 0 en vb1 vb2 vb3 jacl_ladder
 * The loop filter's own noise belongs to the synthesizer, so VCTRL is a quiet source here.
 Vctrl vctrl 0 dc {control} ac 1
