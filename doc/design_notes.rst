@@ -429,3 +429,25 @@ so Mof3 is stronger and VL3 has its own pull-down. The mean tap noise is now 15 
 11.63 mW (normal bench at tt). VB1 and VB3 alone stayed at about 194 and 174 nV/sqrt(Hz) at
 ss_hot, and the model's phase noise at 0.4 V went from -89.8 to -89.0 dBc/Hz while 0.9 V went
 from -100.8 to -103.9 dBc/Hz (model bench at ss_hot).
+
+Each tap's own noise from the ladder's reference
+------------------------------------------------
+
+With the mean of the taps at 25 nV/sqrt(Hz), VB1 and VB3 still had 194 and 174 nV/sqrt(Hz) at
+1 MHz at ss_hot, and the model's phase noise at 0.4 V was -89.0 dBc/Hz. About 190 nV/sqrt(Hz)
+of VB1 came from the core reference, whose current noise moves VB1 = E - I R1 and
+VB3 = E + I R3 in opposite directions. That cancels in the mean but not through the pairs,
+whose slopes differ by a factor of ten across the range. The core now has a 64:1 emitter
+ratio, 14 units a branch, a 20 times wider amplifier and 0.3 V on each mirror's source
+resistor. The wider amplifier cut the core loop's margin to 34 deg, so PG has 10 pF with a
+series zero resistor. The larger PG slowed start-up and disable, so the kick is three times
+stronger and the PG pull-up wider, and VL1 has a clamp because Cz1 coupled it below VSS at
+disable. VB2's divider is 33 kohm, so that VB2 settles with VB3. VB1 and VB3 are now 37 and
+41 nV/sqrt(Hz) at ss_hot, every margin is at least 75 deg, the taps moved by less than
+1.1 mV, and the ladder draws 0.94 mA at tt (12.49 mW for the macro in the normal bench). The
+model's estimate at ss_hot is -103.8 dBc/Hz at 0.4 V, -110.7 at 0.9 V and -110.3 at 1.4 V, so
+the limit is still missed by 2.2 dB. The rest is the core reference. Meeting it with current
+alone would take about 1.4 mA more at ff_cold. A linear filter on the reference can't settle
+VB1 to 1 % within 1 us unless its corner is above about 1.6 MHz. An 8 kHz RC on the gates of
+ME, Mu1 and Mps in a scratch run reached -107.4 dBc/Hz, but it needs a start-up bypass, which
+is a change of the architecture and is not made.
