@@ -16,8 +16,11 @@ Vctrl vctrl_drive 0 0.9
 
 * TESTER
 * The reference runs at 1 GHz in place of 16 MHz, so that the 1024-cycle gate lasts 1.024 us.
-Vclk_ref clk_ref 0 PULSE(0 {vdd} 0.5n 20p 20p 480p 1n)
-Vrst_n rst_n 0 PWL(0 0 170n 0 170.1n {vdd})
+* Both pins are driven through 50 ohm, against the fixture's 1 kohm to ground.
+Vclk_ref clk_ref_drive 0 PULSE(0 {vdd} 0.5n 20p 20p 480p 1n)
+Rclk_ref_source clk_ref_drive clk_ref 50
+Vrst_n rst_n_drive 0 PWL(0 0 170n 0 170.1n {vdd})
+Rrst_n_source rst_n_drive rst_n 50
 
 .save v(lp) v(ln) v(clk_ref) v(sdo) v(done)
 .tran 10p 1260n 0 10p

@@ -98,6 +98,7 @@ def simulate(name, text):
     (folder / ".spiceinit").write_text(SPICEINIT)
     # The top and the counter's model line are written into the deck, as signoff does for its own.
     text = netlist.inline(text, ROOT, [ROOT / "circuit", ROOT / "build" / "counter"])
+    text = text.replace("$ROOT", str(ROOT))
     (folder / "run.sp").write_text(netlist.link_cosim(text, folder))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,

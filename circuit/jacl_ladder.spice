@@ -6,12 +6,12 @@ XMinvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 
 * CORE
 * RA/Rp = 4.1 makes the branch current times a res_high_po flat from -40 to 125 C, so every
-* offset below is as well. Each PG mirror drops 0.3 V on its source resistor, which sets the
+* offset below is as well. Each PG mirror drops about 0.26 V on its source resistor, which sets the
 * ratios by resistors and still leaves headroom at 1.62 V and -40 C.
 * Each tap moves with this current through R1 or R3, so the core sets most of a tap's own noise
 * at 1 MHz. It runs 14 units a branch, a 64:1 emitter ratio and a wide OTA for that reason.
 XMA A PG SMA VDD sky130_fd_pr__pfet_01v8_lvt w=224 l=1 nf=28 ad=32.48 as=32.48 pd=232.12 ps=232.12  $ 14 units of 10.4 uA, short L for a light PG
-XRsA VDD SMA VSS sky130_fd_pr__res_high_po w=1 l=76.6  $ 0.3 V drop
+XRsA VDD SMA VSS sky130_fd_pr__res_high_po w=1 l=76.6  $ about 0.26 V drop
 XRsAb VDD SMA VSS sky130_fd_pr__res_high_po w=1 l=76.6
 XRsAc VDD SMA VSS sky130_fd_pr__res_high_po w=1 l=76.6
 XRsAd VDD SMA VSS sky130_fd_pr__res_high_po w=1 l=76.6
