@@ -35,7 +35,13 @@ Wall time on 8 cores:
        jacl, SIGNOFF PASS for the three drawn blocks, exit 0). Two simulations of another
        job ran beside it.
      - 29.1 min (1744 s)
+   * - the same, with the ladder's noise cut (SIGNOFF FAIL for jacl, SIGNOFF PASS for the
+       three drawn blocks, exit 2). The planted bias fault's copy of the project looked for the
+       counter's co-simulation at the absolute path of the first clone, whose capitals ngspice
+       had lowered, so the core bench gave no value there. The path is now written from $ROOT.
+     - 28.1 min (1685 s)
 
-In the last run the spec check of jacl took 24.4 minutes and its faults 2.6 minutes. The
+In the last of these runs the spec check of jacl took 23.6 minutes and its faults
+2.6 minutes. The
 build, the tests and the sign-off of the three drawn blocks took the rest. ``doc/design_notes.rst`` ("Trim and frozen runs too long for CI") gives the
 changes.

@@ -159,9 +159,11 @@ edge. The flow constrains them to settle within 12.5 ns of it.
 Characteristics
 ---------------
 
-Every figure below comes from one ``.ci/run`` of commit 999adb1 in a clean clone with an
-empty HOME (``signoff run signoff/jacl.toml``, 8 cores, 1744 s with another simulation
-running beside it). The source column says what each figure is made from:
+Every figure below comes from one ``.ci/run`` of commit d30808b in a clean clone with an
+empty HOME (``signoff run signoff/jacl.toml``, 8 cores, 1685 s). That run's spec check is the
+one tabulated here. Its faults check failed on one planted fault, whose copy of the project
+could not find the counter's co-simulation, which the next commit mended (doc/ci.rst). The
+source column says what each figure is made from:
 
 - extracted: the whole circuit on transistors, with the core, the varactor array and the bank
   from their Magic extraction and the other blocks from their schematics with estimated wire
@@ -192,25 +194,25 @@ Further figures of the same run:
      - 2.370
      - 2.480
    * - trimmed code, trim error at 0.9 V (MHz)
-     - 4, -8.0
-     - 4, +5.5
-     - 2, +12.4
+     - 4, -7.9
+     - 4, +5.6
+     - 2, +12.5
      - 5, +4.4
    * - weakest and strongest Kvco step (MHz/V)
      - -125, -164
      - -162, -191
-     - -139, -174
-     - -117, -164
+     - -139, -173
+     - -117, -163
    * - largest band step (MHz)
      - 44.2
      - 55.3
      - 48.3
      - 39.3
    * - power, test mode off (mW)
-     - 11.63
-     - 6.75
-     - 10.18
-     - 13.69
+     - 12.49
+     - 7.45
+     - 10.82
+     - 14.81
    * - tank swing (mVpp differential)
      - 2298
      - 1809
@@ -222,54 +224,54 @@ Further figures of the same run:
      - 4.22, 2.62
      - 4.45, 3.55
    * - ladder taps VB1, VB2, VB3 (V)
-     - 0.225, 0.869, 1.139
-     - 0.347, 0.981, 1.247
-     - 0.050, 0.692, 0.960
-     - 0.339, 0.979, 1.248
+     - 0.226, 0.869, 1.139
+     - 0.347, 0.981, 1.246
+     - 0.050, 0.691, 0.960
+     - 0.338, 0.980, 1.249
    * - ladder noise at 1 MHz, mean and VB1, VB2, VB3 alone (nV/sqrt(Hz))
-     - 19; 145, 47, 126
-     - 16; 128, 40, 108
-     - 25; 194, 64, 174
-     - 15; 114, 37, 97
+     - 17; 29, 23, 32
+     - 15; 27, 20, 29
+     - 22; 37, 29, 41
+     - 14; 24, 18, 26
    * - ladder current (uA) and start from EN (ns)
-     - 461, 371
-     - 417, 447
-     - 375, 488
-     - 549, 282
+     - 939, 348
+     - 851, 438
+     - 774, 466
+     - 1117, 262
    * - model amplitude (V peak differential) and tank resistance (ohm)
      - 1.19, 213
      - 0.95, 213
      - 1.17, 216
      - 1.24, 217
    * - model noise factor, Leeson part and frequency-noise part at 0.9 V (dBc/Hz)
-     - 7.2, -120.6, -105.9
-     - 5.3, -120.9, -113.3
-     - 6.9, -119.8, -104.0
-     - 7.5, -120.9, -107.4
+     - 7.2, -120.6, -113.5
+     - 5.3, -120.9, -114.7
+     - 6.9, -119.8, -111.2
+     - 7.5, -120.9, -115.1
    * - model phase noise at 0.4, 0.9 and 1.4 V (dBc/Hz)
-     - -91.5, -105.8, -104.1
-     - -91.0, -112.6, -104.1
-     - -89.0, -103.9, -101.1
-     - -93.6, -107.2, -106.5
+     - -105.7, -112.7, -112.5
+     - -105.1, -113.8, -112.6
+     - -103.8, -110.6, -110.3
+     - -107.5, -114.1, -114.1
    * - model against transistors at 0.4, 0.9 and 1.4 V (%)
      - -0.09, -0.04, -0.06
      - -0.39, -0.33, -0.18
      - -0.11, -0.11, -0.12
-     - +0.01, +0.16, +0.11
+     - +0.01, +0.15, +0.11
 
 The frozen rows trim each process at 27 C and 1.8 V and hold that code at the corner. The
-lowest frequency is missed at ss_cold and ff_cold (2.4024 and 2.4061 GHz, above 2.400). The
+lowest frequency is missed at ss_cold and ff_cold (2.4023 and 2.4062 GHz, above 2.400). The
 highest frequency holds at ss_hot by 4 MHz. Three attempts on these rows are recorded in
 ``doc/attempts``.
 
 Start-up
 --------
 
-The tank reaches 90 % of its final amplitude 52.0 ns after EN at ss_cold (extracted, same
+The tank reaches 90 % of its final amplitude 51.7 ns after EN at ss_cold (extracted, same
 run). The enable bench starts the whole circuit from EN with VCTRL at 1.6 V and code 0. The
-core reaches full swing within about 50 ns, while VB3 takes about 120 ns to rise, so each pair
-briefly sees VCTRL and its gate swing over a well still low, and the varactor oxide reaches
-2.14 to 2.32 V, above the 1.98 V that the other rows hold.
+core reaches full swing within about 50 ns, while VB3 takes about 235 ns at tt to reach 90 %
+of its value, so each pair briefly sees VCTRL and its gate swing over a well still low, and
+the varactor oxide reaches 2.14 to 2.30 V, above the 1.98 V that the other rows hold.
 
 .. image:: startup.png
 
@@ -281,9 +283,9 @@ Leeson's equation with the noise factor, Reff and the amplitude from ``.noise`` 
 driven core runs, plus the frequency noise of the ladder, the tap reference and every Rb
 through each pair's Kvco, from one ``.noise`` run of the ladder with the array
 (doc/design_notes.rst gives what is assumed). The limit is held at ss_hot, where the estimate
-is -89.0 dBc/Hz at 0.4 V, -103.9 at 0.9 V and -101.1 at 1.4 V against -106. The core's
+is -103.8 dBc/Hz at 0.4 V, -110.6 at 0.9 V and -110.3 at 1.4 V against -106. The core's
 Leeson part is about -120 dBc/Hz. Each tap's own noise sets the rest, most of all VB1 through
-pair 1 at the bottom of the range.
+pair 1 at the bottom of the range, and most of that comes from the ladder's reference current.
 
 .. image:: phase_noise.png
 
@@ -291,7 +293,7 @@ Test path and counter
 ---------------------
 
 - The counter's self-checking bench (Icarus, RTL) reads every code at 0.9 V and the two ends
-  of the trimmed band at the model's tt frequencies within 0.81 counts, with no failed check.
+  of the trimmed band at the model's tt frequencies within 0.56 counts, with no failed check.
   It covers CLK_REF stopped between measurements, TEST raised before EN, and RST_N and TEST
   low in the middle of the gate.
 - The reset test gives no unknown output on the RTL or on the Yosys netlist of
@@ -312,13 +314,13 @@ Each block's shortest bench was also run at the crossings of the specification's
 Limitations
 -----------
 
-- The phase-noise estimate misses -106 dBc/Hz by about 17 dB at 0.4 V control at ss_hot,
-  because each ladder tap carries 100 to 200 nV/sqrt(Hz) of its own noise at 1 MHz.
+- The phase-noise estimate misses -106 dBc/Hz by 2.2 dB at 0.4 V control at ss_hot, where
+  pair 1 carries about -190 MHz/V and VB1 37 nV/sqrt(Hz) of its own noise at 1 MHz.
 - A code trimmed once at 27 C does not cover the band at the cold corners. A frozen code
   falls about 0.44 MHz/K at ss, and together with a room trim that can sit half a band step
   off 2.442 GHz, that is more than the tuning range holds. The trim must be repeated at the
   operating temperature.
-- With VCTRL high at EN the varactor oxide passes 1.98 V for about 120 ns. The synthesizer
+- With VCTRL high at EN the varactor oxide passes 1.98 V for a few hundred nanoseconds. The synthesizer
   should hold VCTRL low for the first microsecond after EN, a case that has not been
   simulated.
 - jacl_bias starts in 83 ns at the slow-devices, fast-passives crossing (doc/crossings.rst).

@@ -34,37 +34,41 @@ into the schematic's instances (`tools/merge_fingers.py`, `make extract`).
 
 ## Results
 
-The figures below are from one `.ci/run` of this tree in a clean clone (`signoff run
+The figures below are from one `.ci/run` of commit d30808b in a clean clone (`signoff run
 signoff/jacl.toml`), at tt (1.8 V, 27 C) unless a corner is named. The core, the varactor
 array and the band bank are simulated from their extracted layouts (Magic, capacitance
 only), and the other blocks from their schematics with estimated wire loads. The model
-(`model/jacl_model.py`) is built from block runs at each corner by the model bench.
-`doc/datasheet.rst` gives every corner, and `signoff/pending` lists what is still missed.
+(`model/jacl_model.py`) is built from block runs at each corner by the model bench, and its
+figures are marked. `doc/datasheet.rst` gives every corner, and `signoff/pending` lists what
+is still missed.
 
 | figure | value | limit | bench |
 |---|---|---|---|
 | frequency, code 4, 0.9 V | 2.434 GHz | 2.400 to 2.4835 GHz | normal |
-| power, test mode off | 11.07 mW | at most 16 mW | normal |
+| power, test mode off | 12.49 mW | at most 16 mW | normal |
 | buffer swing, differential | 1598 mVpp (1183 at ss_cold) | at least 400 mVpp | normal |
 | trimmed code | 4 (4 at ss_cold, 2 at ss_hot, 5 at ff_cold) | | trim |
 | lowest frequency, 1.4 V | 2.360 GHz (2.377 at most over the corners) | at most 2.400 GHz | trim |
 | highest frequency, 0.4 V | 2.509 GHz (2.509 at least over the corners) | at least 2.4835 GHz | trim |
-| Kvco max over min, 0.2 V steps | 1.31 (1.18 at ss_cold, 1.25 at ss_hot, 1.40 at ff_cold) | at most 1.6 (stretch 1.3) | trim |
-| Kvco, weakest and strongest step | -125 and -164 MHz/V | | trim |
-| Kvco ratio, five mismatch samples | 1.30 to 1.34 | at most 1.6 | trim |
+| Kvco max over min, 0.2 V steps | 1.31 (1.18 at ss_cold, 1.24 at ss_hot, 1.40 at ff_cold) | at most 1.6 (stretch 1.3) | trim |
+| Kvco ratio, five mismatch samples | 1.29 to 1.33 | at most 1.6 | trim |
 | frequency at 0 V control | 2.521 GHz (2.521 at least over the corners) | at least 2.4835 GHz | trim |
-| largest varactor oxide voltage, 1.6 to 0 V | 1.80 V (1.97 at ss_hot) | at most 1.98 V | trim |
-| largest varactor oxide voltage from EN, VCTRL 1.6 V | 2.31 V (2.38 at ff_cold), missed | at most 1.98 V | enable |
-| start-up to 90 % amplitude | 51.5 ns at ss_cold | at most 100 ns | startup |
+| largest varactor oxide voltage, 1.6 to 0 V | 1.80 V (1.98 at ss_hot) | at most 1.98 V | trim |
+| largest varactor oxide voltage from EN, VCTRL 1.6 V | 2.25 V (2.30 at ff_cold), missed | at most 1.98 V | enable |
+| start-up to 90 % amplitude | 51.7 ns at ss_cold | at most 100 ns | startup |
 | divide ratio in test mode | 16 at every corner | 15.99 to 16.01 | testmode |
 | bias start-up | 46.4 ns at ss_hot | at most 50 ns | bias |
 | small-signal loop gain | 3.13 (2.57 at ss_cold) | at least 2.5 | core |
-| largest gate oxide voltage, normal mode | 1.93 V at ff_cold | at most 1.98 V | normal |
+| phase noise at 1 MHz, model estimate | -103.8 dBc/Hz at ss_hot (0.4 V), missed | at most -106 dBc/Hz at ss_hot | model |
+| model against transistors, 0.4, 0.9 and 1.4 V | 0.39 % at most (ss_cold) | at most 0.5 % | model |
+| counter read against the model | within 0.56 counts, no failed check | within 1 count | counter |
+| counter flow, slow and fast corners | no violation, setup slack 1.68 ns, hold slack 0.10 ns | no violation, no negative slack | flow |
+| whole test path on transistors, CLK_REF at 1 GHz | 155 counts against 155.5 | within 1 count | testpath |
 
 The frozen-trim rows (a code trimmed at 27 C and 1.8 V, held at the corner) miss the
-lowest frequency at ss_cold and ff_cold by 2.5 and 6.1 MHz and stand in `signoff/pending`
+lowest frequency at ss_cold and ff_cold by 2.3 and 6.2 MHz and stand in `signoff/pending`
 with three recorded attempts. The ladder's taps, loop margins, start-up and noise come from
-`signoff sim signoff/jacl.toml ladder` at each corner and are in the datasheet.
+the ladder bench at each corner and are in the datasheet.
 
 ## Use
 
