@@ -293,3 +293,48 @@ design to 1.97 nH and a 51:1 tail mirror.
        The frozen rows stay listed with their figures and three attempts: taps that track the
        knee, a 1.45 to 1.7 times higher Kvco (not taken) and the narrower PMOS pair (taken).
      - frozen bench
+
+Ladder noise and counter change
+-------------------------------
+
+The ladder's noise cut (about six times the ladder's current), the counter inside the top
+under d_cosim, the model and the mixed test-path run were read against the specification and
+the plan by a reviewer with no part in them, after they were made. The reviewer worked each
+case by hand from the netlists, the kit's models and the recorded figures, and ran no
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 33
+     - Phase noise at ss_hot and 0.4 V is -103.8 dBc/Hz against -106, and the ladder gives
+       about -104.0 of it. Scaling the whole ladder by two in impedance (devices, pnps and caps
+       doubled, resistors halved) keeps every time constant and lowers its noise by 3 dB, to
+       about -106.6 dBc/Hz in all, for about 14.2 mW at tt against 16 mW.
+     - high
+     - Not made yet. The row stands in signoff/pending with this fix named.
+     - phase_noise; power; the ladder rows at every corner
+   * - 34
+     - The changed ladder had not been run at the crossings, where the first ladder's VB1 margin
+       was lowest (62.9 deg at ss devices with res and cap low, 125 C, 1.62 V) and the new
+       PG zero moves by 1.6 times over process.
+     - medium
+     - make crossings was run again on the changed ladder (doc/crossings.rst).
+     - the ladder rows at the four crossings
+   * - 35
+     - The datasheet, the README and one netlist comment still gave the first ladder's noise,
+       current and power, and a 0.3 V mirror drop where the netlist gives 0.26 V.
+     - low
+     - Corrected from the clean-clone run of the changed tree.
+     - datasheet and README
+   * - 36
+     - The test-path bench drove CLK_REF and RST_N straight from ideal sources.
+     - low
+     - Both are driven through 50 ohm.
+     - test_path
