@@ -309,7 +309,7 @@ Crossings
 ---------
 
 Each block's shortest bench was also run at the crossings of the specification's ranges
-(doc/crossings.rst, ``make crossings`` on commit 63ba2ba's circuits). Every block works there.
+(doc/crossings.rst, ``make crossings`` on commit b4c30fd). Every block works there.
 jacl_bias takes 83 ns to start at ss devices with res and cap low, 125 C and 1.62 V, against
 the 50 ns that bias_startup holds at the corners. The normal bench draws 16.1 mW at ff devices,
 125 C and 1.62 V, where no limit applies because power is held at tt. The ladder's smallest
