@@ -268,8 +268,8 @@ design to 1.97 nH and a 51:1 tail mirror.
      - medium
      - jacl_ladder has a start-up kick and reaches its taps within about 0.8 us of EN, and the
        trim sweep starts the oscillation with VCTRL at 1.6 V. The enable bench starts the
-       whole circuit from EN with VCTRL at 1.6 V and shows the case: 2.19 to 2.38 V over the
-       corners, because VB3 takes about 200 ns to rise while the tank is at full swing after
+       whole circuit from EN with VCTRL at 1.6 V and shows the case: 2.14 to 2.30 V over the
+       corners, because VB3 takes about 235 ns to rise while the tank is at full swing after
        50 ns. Not mended yet (signoff/pending).
      - oxide_at_enable (missed); ladder bench settle_ns; oxide_stress_tuning
    * - 30

@@ -102,7 +102,7 @@ bench at one corner is `make bench BENCH=trim CORNER=ss_cold`.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for analog and logic |
-| EN | in | CMOS | enables bias, core, ladder and buffer. The ladder taps settle within about 0.8 us of EN (ladder bench). With VCTRL high at EN the varactor oxide passes 1.98 V for about 200 ns (enable bench, listed in signoff/pending). Until the taps come up faster, the synthesizer should hold VCTRL low for the first microsecond after EN. That case has not been simulated |
+| EN | in | CMOS | enables bias, core, ladder and buffer. The ladder taps settle within about 0.5 us of EN (ladder bench). With VCTRL high at EN the varactor oxide passes 1.98 V for a few hundred nanoseconds (enable bench, listed in signoff/pending). Until the taps come up faster, the synthesizer should hold VCTRL low for the first microsecond after EN. That case has not been simulated |
 | VCTRL | in | 0.4 to 1.4 V working, 0 to 1.6 V allowed | varactor gates through res_high_po only, about 19 pF behind 0.7 kohm with no DC load. Frequency falls as VCTRL rises. The synthesizer must clamp VCTRL to 0 to 1.6 V, because above that the lowest-tap pair's oxide passes 1.98 V. Below 0.4 V the curve folds back, but f at 0 V stays above 2.4835 GHz, so a loop that starts at 0 V climbs past the fold-back and locks |
 | B2 B1 B0 | in | CMOS | band code, 7 is the most capacitance (lowest frequency) |
 | TEST | in | CMOS | test mode: prescaler on |
