@@ -266,7 +266,7 @@ design to 1.97 nH and a 51:1 tail mirror.
      - The new reference has no start-up row, and a tap that rises slowly with VCTRL at 1.6 V
        could stress the low-tap pair at start.
      - medium
-     - jacl_ladder has a start-up kick and reaches its taps within about 0.8 us of EN, and the
+     - jacl_ladder has a start-up kick and reaches its taps within about 0.5 us of EN, and the
        trim sweep starts the oscillation with VCTRL at 1.6 V. The enable bench starts the
        whole circuit from EN with VCTRL at 1.6 V and shows the case: 2.14 to 2.30 V over the
        corners, because VB3 takes about 235 ns to rise while the tank is at full swing after
