@@ -40,8 +40,13 @@ Wall time on 8 cores:
        counter's co-simulation at the absolute path of the first clone, whose capitals ngspice
        had lowered, so the core bench gave no value there. The path is now written from $ROOT.
      - 28.1 min (1685 s)
+   * - the same on 03fc8ad, after that fix, with the machine otherwise idle (SIGNOFF OPEN for
+       jacl with its three planted faults caught, SIGNOFF PASS for the three drawn blocks,
+       exit 0). Its values.csv equals that of the run before.
+     - 29.9 min (1792 s)
 
-In the last of these runs the spec check of jacl took 23.6 minutes and its faults
-2.6 minutes. The
+In the last of these runs the spec check of jacl took 25.2 minutes and its faults
+2.7 minutes, which leaves almost no margin on the 30 minute aim. The trim and frozen benches
+and the four model runs of the planted model fault are the largest parts. The
 build, the tests and the sign-off of the three drawn blocks took the rest. ``doc/design_notes.rst`` ("Trim and frozen runs too long for CI") gives the
 changes.

@@ -160,10 +160,11 @@ Characteristics
 ---------------
 
 Every figure below comes from one ``.ci/run`` of commit d30808b in a clean clone with an
-empty HOME (``signoff run signoff/jacl.toml``, 8 cores, 1685 s). That run's spec check is the
-one tabulated here. Its faults check failed on one planted fault, whose copy of the project
-could not find the counter's co-simulation, which the next commit mended (doc/ci.rst). The
-source column says what each figure is made from:
+empty HOME (``signoff run signoff/jacl.toml``, 8 cores, 1685 s). Its faults check failed on
+one planted fault, whose copy of the project could not find the counter's co-simulation,
+which b4c30fd mended (doc/ci.rst). The ``.ci/run`` of 03fc8ad then gave the same values.csv,
+with every check passing or open (SIGNOFF OPEN, 1792 s). The source column says what each
+figure is made from:
 
 - extracted: the whole circuit on transistors, with the core, the varactor array and the bank
   from their Magic extraction and the other blocks from their schematics with estimated wire
