@@ -44,9 +44,14 @@ Wall time on 8 cores:
        jacl with its three planted faults caught, SIGNOFF PASS for the three drawn blocks,
        exit 0). Its values.csv equals that of the run before.
      - 29.9 min (1792 s)
+   * - the same on 521fd00, whose change to 03fc8ad is in the documents only (SIGNOFF OPEN for
+       jacl with its three planted faults caught, SIGNOFF PASS for the three drawn blocks,
+       exit 0)
+     - 31.3 min (1877 s)
 
-In the last of these runs the spec check of jacl took 25.2 minutes and its faults
-2.7 minutes, which leaves almost no margin on the 30 minute aim. The trim and frozen benches
-and the four model runs of the planted model fault are the largest parts. The
+The last two runs of the same circuits took 29.9 and 31.3 minutes, so CI is at the 30 minute
+aim and over it in one of them. In the slower run the spec check of jacl took 26.5 minutes and
+its faults 2.8 minutes. The trim and frozen benches and the four model runs of the planted
+model fault are the largest parts, and the time has not been cut yet. The
 build, the tests and the sign-off of the three drawn blocks took the rest. ``doc/design_notes.rst`` ("Trim and frozen runs too long for CI") gives the
 changes.
