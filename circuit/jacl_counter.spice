@@ -1,6 +1,6 @@
 * LOGIC MODEL
 * The counter's cell netlist runs in Icarus under d_cosim. make counter builds it and writes the
-* model line, because the model must name the simulation by its absolute path.
+* model line, which names the simulation from $ROOT for signoff and benches/trim.py to fill in.
 .include ../build/counter/jacl_counter_logic.spice
 
 * Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit. Keep 7, so
