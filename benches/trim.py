@@ -15,6 +15,7 @@ TARGET = 2.442e9
 TRIM_CONTROL = 0.9
 TRIM_TEMP, TRIM_VDD = 27, 1.8    # the tester trims once, at room temperature and nominal supply
 CODES = list(range(8))
+FIRST_CODES = [3, 4, 5]          # the middle of the bank, where the trim lands at every corner
 CONTROLS = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
 # Every control level starts the tank from its own operating point, which settles faster
 # and more evenly than a step from the level before. The levels run from the top of the
@@ -134,10 +135,24 @@ def room_header(folder):
     return path
 
 
-def band_codes(vdd, header=None):
-    """Frequency of every band code at TRIM_CONTROL, stepped in one transient."""
-    text, spans = deck(f"JACL band codes at {TRIM_CONTROL} V", CODES, TRIM_CONTROL, vdd, header)
-    return frequencies("codes", text, spans)[1]
+def band_codes(vdd, header=None, codes=CODES, name="codes"):
+    """Frequency of each band code at TRIM_CONTROL, stepped in one transient."""
+    text, spans = deck(f"JACL band codes at {TRIM_CONTROL} V", codes, TRIM_CONTROL, vdd, header)
+    return frequencies(name, text, spans)[1]
+
+
+def search_codes(measure_codes, target=TARGET, first=FIRST_CODES):
+    """Frequencies of just enough codes to find the one nearest the target. The frequency
+    falls with the code, so the nearest measured code is the nearest of all once both of its
+    neighbours are measured too."""
+    measured = {}
+    todo = list(first)
+    while todo:
+        measured.update(zip(todo, measure_codes(todo)))
+        codes = sorted(measured)
+        best = measure.nearest_code(codes, [measured[code] for code in codes], target)
+        todo = [code for code in (best - 1, best + 1) if code in CODES and code not in measured]
+    return measured
 
 
 def main():
@@ -149,15 +164,19 @@ def main():
     vdd = float(corner["vdd"])
 
     # BAND CODE AT 0.9 V
-    if args.frozen:
-        code_freq = band_codes(TRIM_VDD, room_header(os.environ["SIGNOFF_DIR"]))
+    # The frozen rows and the mismatch samples (SIGNOFF_SEED set) judge only the working range
+    # of the trimmed band, so they step only the codes that the search needs.
+    short = args.frozen or bool(os.environ.get("SIGNOFF_SEED"))
+    if short:
+        supply, header = (TRIM_VDD, room_header(os.environ["SIGNOFF_DIR"])) if args.frozen else (vdd, None)
+        runs = iter(range(len(CODES)))
+        code_freq = search_codes(lambda codes: band_codes(supply, header, codes, f"codes_{next(runs)}"))
     else:
-        code_freq = band_codes(vdd)
-    code = measure.nearest_code(CODES, code_freq, TARGET)
+        code_freq = dict(zip(CODES, band_codes(vdd)))
+    measured = sorted(code_freq)
+    code = measure.nearest_code(measured, [code_freq[c] for c in measured], TARGET)
 
     # TUNING SWEEP IN THE TRIMMED BAND
-    # The frozen rows and the mismatch samples (SIGNOFF_SEED set) judge only the working range.
-    short = args.frozen or bool(os.environ.get("SIGNOFF_SEED"))
     levels = CONTROLS if short else SWEEP
     jobs = [(f"tuning_{round(level * 1000)}mv",) + deck(f"JACL band code {code} at {level} V",
                                                        [code], level, vdd, oxide=True)
@@ -181,9 +200,9 @@ def main():
     }
     if not short:
         figures["f0v_ghz"] = sweep[0.0] / 1e9
-        steps = [abs(b - a) for a, b in zip(code_freq[:-1], code_freq[1:])]
+        steps = [abs(code_freq[c + 1] - code_freq[c]) for c in CODES[:-1]]
         figures["band_step_max_mhz"] = max(steps) / 1e6
-        figures.update({f"code{index}_ghz": freq / 1e9 for index, freq in enumerate(code_freq)})
+        figures.update({f"code{index}_ghz": freq / 1e9 for index, freq in sorted(code_freq.items())})
     figures.update({f"f{round(level * 1000)}mv_ghz": freq / 1e9 for level, freq in sorted(sweep.items())})
     for name, value in figures.items():
         print(measure.format_figure(name, value))

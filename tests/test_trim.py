@@ -76,3 +76,31 @@ def test_sweep_deck_measures_every_varactor_gate(monkeypatch):
         for pair in (1, 2, 3):
             assert f"v(xdut.xvar.g{side}{pair}) - v(xdut.vb{pair})" in text
     assert "oxide.txt" in text
+
+
+def falling_band(start=2.60e9, step=40e6):
+    return {code: start - step * code for code in trim.CODES}
+
+
+@pytest.mark.parametrize("target, nearest", [(2.442e9, 4), (2.59e9, 0), (2.33e9, 7), (2.47e9, 3)])
+def test_code_search_stops_at_the_nearest_code(target, nearest):
+    band = falling_band()
+    asked = []
+
+    def measure_codes(codes):
+        asked.append(list(codes))
+        return [band[code] for code in codes]
+
+    found = trim.search_codes(measure_codes, target)
+    best = min(found, key=lambda code: abs(found[code] - target))
+    assert best == nearest
+    assert asked[0] == trim.FIRST_CODES
+    assert all(found[code] == band[code] for code in found)
+    assert all(neighbour in found for neighbour in (nearest - 1, nearest + 1) if neighbour in trim.CODES)
+    assert len(found) <= 4 or target in (2.59e9, 2.33e9)
+
+
+def test_code_search_on_a_rising_band_still_finds_the_nearest_code():
+    band = {code: 2.30e9 + 40e6 * code for code in trim.CODES}
+    found = trim.search_codes(lambda codes: [band[code] for code in codes], 2.55e9)
+    assert min(found, key=lambda code: abs(found[code] - 2.55e9)) == 6
