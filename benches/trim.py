@@ -61,8 +61,9 @@ def oxide_lines():
     return "\n".join(lines)
 
 
-def deck(title, codes, control, vdd, header=None, oxide=False):
+def deck(title, codes, control, vdd, header=None, oxide=False, extra=0.0):
     starts, spans, stop = windows(len(codes))
+    stop += extra
     bits = {bit: [vdd if code >> bit & 1 else 0 for code in codes] for bit in range(3)}
     saves = "v(lp) v(ln)"
     if oxide:
