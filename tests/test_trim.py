@@ -69,8 +69,8 @@ def test_room_header_without_temperature_fails(tmp_path, monkeypatch):
 def test_sweep_deck_measures_every_varactor_gate(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    text, _ = trim.deck("sweep", [4], 1.6, 1.8, oxide=True)
-    assert "Vctrl vctrl_drive 0 1.6\n" in text
+    text, _ = trim.deck("sweep", [4], 1.45, 1.8, oxide=True)
+    assert "Vctrl vctrl_drive 0 1.45\n" in text
     assert trim.measure.tran_step(text) == pytest.approx(trim.STEP)
     for side in "pn":
         for pair in (1, 2, 3):
