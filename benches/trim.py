@@ -94,7 +94,8 @@ wrdata tank.txt tank
     return text, spans
 
 
-def simulate(name, text):
+def run_deck(name, text):
+    """Run a whole-circuit deck in a folder of its own under SIGNOFF_DIR."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -107,6 +108,11 @@ def simulate(name, text):
                               stderr=subprocess.STDOUT, timeout=3600)
     if done.returncode != 0:
         raise measure.MeasureError(f"ngspice failed in {folder}, see run.log")
+    return folder
+
+
+def simulate(name, text):
+    folder = run_deck(name, text)
     time, wave = measure.read_columns(folder / "tank.txt", ["tank"])
     return folder, time, wave["tank"]
 

@@ -153,10 +153,10 @@ def cycle_peaks(time, value):
     return crossings[1:], np.array(peaks)
 
 
-def envelope_t90(time, value, start, final_cycles=20, fraction=0.9):
-    """Time from start until the cycle envelope first reaches fraction of its final value."""
-    ends, peaks = cycle_peaks(time, value)
-    if len(peaks) < final_cycles + 1:
+def settled_peak(time, value, final_cycles=20):
+    """Mean cycle peak over the last final_cycles cycles, which must agree within 1 %."""
+    _, peaks = cycle_peaks(time, value)
+    if len(peaks) < final_cycles:
         raise MeasureError(f"{len(peaks)} cycles, the final level needs {final_cycles}")
     final = peaks[-final_cycles:].mean()
     if final <= 0:
@@ -164,7 +164,18 @@ def envelope_t90(time, value, start, final_cycles=20, fraction=0.9):
     spread = peaks[-final_cycles:].std() / final
     if spread > 0.01:
         raise MeasureError(f"envelope still moving at the end ({spread * 100:.2f} % spread)")
+    return float(final)
+
+
+def envelope_t90(time, value, start, final=None, final_cycles=20, fraction=0.9):
+    """Time from start until the cycle envelope first reaches fraction of the final value,
+    which is the run's own last cycles unless given."""
+    ends, peaks = cycle_peaks(time, value)
+    if final is None:
+        final = settled_peak(time, value, final_cycles)
     reached = np.nonzero(peaks >= fraction * final)[0]
+    if not len(reached):
+        raise MeasureError(f"the envelope never reaches {fraction:.0%} of {final:.4g}")
     return float(ends[reached[0]] - start), float(final)
 
 

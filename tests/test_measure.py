@@ -82,6 +82,25 @@ def test_envelope_t90_of_known_growth():
     assert t90 == pytest.approx(tau * np.log(10), abs=0.5e-9)
 
 
+def test_envelope_t90_against_a_given_final_level():
+    time = np.arange(0, 150e-9, 5e-12)
+    tau = 10e-9
+    envelope = 0.8 * (1 - np.exp(-(time - 10e-9) / tau)).clip(min=1e-3)
+    value = envelope * np.sin(2 * np.pi * 2.4e9 * time)
+    t90, final = measure.envelope_t90(time, value, 10e-9, final=0.4)
+    assert final == 0.4
+    assert t90 == pytest.approx(tau * np.log(1 / (1 - 0.36 / 0.8)), abs=1e-9)
+    with pytest.raises(measure.MeasureError, match="never reaches"):
+        measure.envelope_t90(time, value, 10e-9, final=1.6)
+
+
+def test_settled_peak_of_a_steady_sine_and_a_growing_one():
+    time = np.arange(0, 40e-9, 5e-12)
+    assert measure.settled_peak(time, 0.7 * np.sin(2 * np.pi * 2.4e9 * time)) == pytest.approx(0.7, rel=1e-3)
+    with pytest.raises(measure.MeasureError, match="still moving"):
+        measure.settled_peak(time, (time / 40e-9) * np.sin(2 * np.pi * 2.4e9 * time))
+
+
 def test_envelope_still_growing_fails():
     time = np.arange(0, 60e-9, 5e-12)
     value = (time / 60e-9) * np.sin(2 * np.pi * 2.4e9 * time)

@@ -68,8 +68,8 @@ def kvco(run, axis):
 
 def startup(run, axis):
     folder = run / "startup" / "ss_cold"
-    time, wave = measure.read_columns(folder / "startup.txt", ["tank", "enable"])
-    values = figures(folder / "post.log")
+    time, wave = measure.read_columns(folder / "enable" / "startup.txt", ["tank", "enable"])
+    values = figures(folder / "command.log")
     axis.plot(time * 1e9, wave["tank"], linewidth=0.3)
     axis.plot(time * 1e9, wave["enable"], color="C1", label="EN")
     axis.axvline(values["t90_ns"] + measure.rising_crossings(time, wave["enable"], 0.81)[0] * 1e9,
