@@ -102,9 +102,21 @@ bench:
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
+# Every configuration but the locked limits, the drawn blocks beside the whole macro
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: build test
 	@echo "== signoff/pending"; cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; pids=""; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	for job in $$pids; do \
+		wait $${job%%:*} || status=1; \
+		echo "== signoff run $${job#*:}"; cat build/$$(basename $${job#*:} .toml).signoff.log; \
+	done; \
+	exit $$status
 
 # OUTSIDE CI
 # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst

@@ -338,3 +338,58 @@ simulation.
      - low
      - Both are driven through 50 ohm.
      - test_path
+
+Review of the drawn design and of the quiet tank
+-------------------------------------------------
+
+A reading of the drawn design against the specification, with single-corner checks, gave
+rows 37 to 41. Their fixes changed the plan: the tail gate filter moves into jacl_bias, the
+tap pins get filters of their own, the varactor control is held at enable, and the allowed
+control range ends at 1.45 V. That plan was read again, before any design work on it, by a
+reviewer with no part in it, who worked each case by hand from the netlists, the kit's
+models and the recorded figures and ran no simulation. Rows 42 to 49 are that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 37
+     - The tail current's noise reaches the frequency through the varactors' AM-to-FM
+       conversion, which a differential .noise of the core cannot see. At ss_hot, code 2 and
+       0.4 V, 0.2 mA more into the tail moved the frequency by -4.2 MHz, and the tail carried
+       2.2 nA/sqrt(Hz) at 1 MHz through a 1 kohm, 2.5 pF gate filter: about -90 dBc/Hz.
+     - high
+     - FIX37
+     - phase_noise (the model's tail term); startup; bias_startup
+   * - 38
+     - The amplitude has no bound. At ff devices, res and cap low, 125 C, 1.98 V and VCTRL at
+       1.6 V, pair 1's gate-to-well voltage reached 2.109 V.
+     - high
+     - FIX38
+     - oxide_fast_hot; oxide_stress_tuning
+   * - 39
+     - Halving the ladder's impedance (row 33) buys 3 dB on an estimate that misses its
+       largest term, for most of the power margin. A filter at each tap pin does more, but the
+       well then couples to VCTRL through Cv, so Kvco dips above the filter's corner.
+     - high
+     - FIX39
+     - phase_noise (the tap terms); vctrl_step; ladder_startup
+   * - 40
+     - Supply pushing of about -33 MHz/V on a supply shared with the logic turns 1 mV of
+       ripple at 1 MHz into a spur near -36 dBc.
+     - medium
+     - FIX40
+     - the normal bench at 1.62 and 1.98 V (datasheet)
+   * - 41
+     - The start-up bench took its final amplitude at 150 ns, while the taps still settled
+       (0.84 V against 0.904 V settled).
+     - low
+     - The start-up bench now runs a second, settled copy of the circuit, started enabled,
+       and takes the final amplitude from it (903 mV at ss_cold). t90 is 51.7 ns at ss_cold
+       on the present tail.
+     - startup
