@@ -25,6 +25,9 @@ DRIVE_CYCLES = 10                        # whole periods at the end of the drive
 DRIVE_STEP = 1e-12
 WORKERS = 4
 NOISE_OFFSETS = (1e4, 1e7)               # Hz
+TAIL_STEP = 0.2e-3                       # A added into the tail node for the AM-to-FM gain
+CORE_TAIL = "xcore.tail"                 # the tail node in the block decks
+TAIL_NODE = f"xdut.{CORE_TAIL}"          # and in the whole-circuit decks
 
 
 def includes():
@@ -262,13 +265,30 @@ def flicker_corner(frequency, density):
 
 
 # FREQUENCY NOISE OF THE TAPS AND GATE RESISTORS
-def noise_deck(vdd, control, slopes):
-    """Frequency noise over offset: each pair's Kvco weighs its mean gate voltage less its tap."""
-    terms = []
-    for pair, slope in zip((1, 2, 3), slopes):
-        terms += [(f"xvar.gp{pair}", slope / 2), (f"xvar.gn{pair}", slope / 2), (f"vb{pair}", -slope)]
+NOISE_OUTPUTS = ("fm", "tap1", "tap2", "tap3", "rb")
+
+
+def poly(name, output, terms):
     nodes = " ".join(f"{node} 0" for node, _ in terms)
     gains = " ".join(f"{gain:.6g}" for _, gain in terms)
+    return f"{name} {output} 0 poly({len(terms)}) {nodes} 0 {gains}"
+
+
+def noise_deck(vdd, control, slopes, taps):
+    """Frequency noise over offset: each pair's Kvco weighs its mean gate voltage less its tap.
+    fm sums every pair and keeps the taps' correlation, tap1 to tap3 weigh one tap alone, and rb
+    weighs the gates of a second array whose taps are quiet sources at the ladder's DC."""
+    terms, quiet = [], []
+    for pair, slope in zip((1, 2, 3), slopes):
+        terms += [(f"xvar.gp{pair}", slope / 2), (f"xvar.gn{pair}", slope / 2), (f"vb{pair}", -slope)]
+        quiet += [(f"xquiet.gp{pair}", slope / 2), (f"xquiet.gn{pair}", slope / 2)]
+    taps_alone = "\n".join(f"Etap{pair} tap{pair} 0 vb{pair} 0 {-slope:.6g}"
+                           for pair, slope in zip((1, 2, 3), slopes))
+    quiet_taps = "\n".join(f"Vquiet{pair} quiet{pair} 0 {tap:.6g}" for pair, tap in zip((1, 2, 3), taps))
+    # Each noise analysis adds two plots, its spectrum first.
+    analyses = "\n".join(f"""noise v({output}) vctrl dec 10 {NOISE_OFFSETS[0]:g} {NOISE_OFFSETS[1]:g}
+setplot noise{2 * index + 1}
+wrdata {output}_noise.txt onoise_spectrum""" for index, output in enumerate(NOISE_OUTPUTS))
     return f"""JACL model: frequency noise of the ladder taps and gate resistors at {control} V
 {includes()}
 {supply(vdd)}
@@ -277,24 +297,67 @@ XLAD vdd 0 en vb1 vb2 vb3 jacl_ladder
 Vctrl vctrl 0 dc {control} ac 1
 Vcm tank 0 0.9
 XVAR tank tank vctrl vb1 vb2 vb3 0 jacl_varactor
-Efm fm 0 poly({len(terms)}) {nodes} 0 {gains}
+{poly("Efm", "fm", terms)}
+{taps_alone}
+
+* QUIET TAPS
+{quiet_taps}
+XQUIET tank tank vctrl quiet1 quiet2 quiet3 0 jacl_varactor
+{poly("Erb", "rb", quiet)}
 
 .control
-noise v(fm) vctrl dec 10 {NOISE_OFFSETS[0]:g} {NOISE_OFFSETS[1]:g}
-setplot noise1
-wrdata fm_noise.txt onoise_spectrum
+{analyses}
 .endc
 .end
 """
 
 
+# TAIL CURRENT NOISE
+def tail_noise_deck(vdd, voltage):
+    """Noise current of the tail mirror into its node held at the running voltage."""
+    return f"""JACL model: tail current noise with the tail node at {voltage:.4f} V
+{includes()}
+{core_loads(vdd, "vdd", "vdd")}
+* The tank pins at VDD hold the PMOS pair off, so only the mirror's current reaches Vhold.
+Vhold {CORE_TAIL} held 0
+Vrun held 0 dc {voltage:.6g} ac 1
+Hsense sense 0 Vhold 1
+
+.control
+noise v(sense) vrun dec 10 {NOISE_OFFSETS[0]:g} {NOISE_OFFSETS[1]:g}
+setplot noise1
+wrdata tail_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+# TRANSIENTS FOR THE AM-TO-FM GAIN
+def edit(text, old, new):
+    if text.count(old) != 1:
+        raise measure.MeasureError(f"the trim deck holds {text.count(old)} copies of {old!r}, one expected")
+    return text.replace(old, new)
+
+
+def with_tail_voltage(text):
+    """The trim deck, also writing the tail node's voltage. Saving a node leaves the steps alone."""
+    text = edit(text, "\n.save v(lp) v(ln)\n", f"\n.save v(lp) v(ln) v({TAIL_NODE})\n")
+    return edit(text, "\nwrdata tank.txt tank\n",
+                f"\nwrdata tank.txt tank\nlet tail = v({TAIL_NODE})\nwrdata tail.txt tail\n")
+
+
+def with_tail_step(text):
+    """The trim deck with TAIL_STEP added into the tail node from the start."""
+    return edit(text, "\n.save ", f"\nItail_step 0 {TAIL_NODE} dc {TAIL_STEP:g}\n.save ")
+
+
 def read_noise(path):
-    """Offsets and the frequency-noise density in Hz^2/Hz."""
+    """Offsets and the noise power density of a .noise spectrum, squared from its root."""
     time, waves = measure.read_columns(path, ["density"])
     if time[0] > jacl_model.OFFSET or time[-1] < jacl_model.OFFSET:
         raise measure.MeasureError(f"{path}: the offsets miss {jacl_model.OFFSET:g} Hz")
     if np.min(waves["density"]) <= 0:
-        raise measure.MeasureError(f"{path}: a frequency noise of zero or less")
+        raise measure.MeasureError(f"{path}: a noise density of zero or less")
     return time, waves["density"] ** 2
 
 
@@ -345,44 +408,87 @@ def typical_frequencies():
     return frequencies
 
 
+def tail_table(path, rows):
+    """rows: control, frequency without and with TAIL_STEP, running tail voltage, tail noise."""
+    lines = [f"# step_a {TAIL_STEP:g}", f"# offset_hz {jacl_model.OFFSET:g}"]
+    lines += [" ".join(f"{value:.9g}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return jacl_model.Tail.read(path)
+
+
 def main():
     argparse.ArgumentParser().parse_args()
     corner = provenance.check_run()
     vdd = float(corner["vdd"])
     oscillator = characterise(vdd)
     code, _ = oscillator.trim()
+    out = Path(os.environ["SIGNOFF_DIR"])
+    tags = {level: f"{round(level * 1000)}mv" for level in COMPARE_CONTROLS}
 
-    # TRANSISTOR FREQUENCIES AND FREQUENCY NOISE IN THE TRIMMED BAND
-    jobs = [(f"circuit_{round(level * 1000)}mv",) + trim.deck(f"JACL band code {code} at {level} V",
-                                                            [code], level, vdd)
-            for level in COMPARE_CONTROLS]
-    noise_jobs = [(f"fm_noise_{round(level * 1000)}mv",
-                   noise_deck(vdd, level, oscillator.pair_kvco(code, level))) for level in COMPARE_CONTROLS]
+    # TRANSISTOR FREQUENCIES, TAIL GAIN AND FREQUENCY NOISE IN THE TRIMMED BAND
+    # The AM-to-FM gain comes from two transients a level over the same window, the second with
+    # TAIL_STEP into the tail node from the start, so that the slow drift after start-up cancels.
+    # A step of the tail current at ss_hot settles within about 170 ns. Its last 8 % relaxes with
+    # about 60 ns, which a 1 MHz modulation sees at 35 % and mostly in quadrature, so the gain at
+    # 1 MHz lies within about 1 % of the difference that these runs give.
+    decks = {level: trim.deck(f"JACL band code {code} at {level} V", [code], level, vdd)
+             for level in COMPARE_CONTROLS}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        noise_runs = [pool.submit(run, *job) for job in noise_jobs]
-        circuit = [freqs[0] for _, freqs in pool.map(lambda job: trim.frequencies(*job), jobs)]
-        spectra = {level: read_noise(job.result() / "fm_noise.txt")
-                   for level, job in zip(COMPARE_CONTROLS, noise_runs)}
-    noise = {level: at_offset(*spectra[level]) for level in COMPARE_CONTROLS}
+        noise_runs = {level: pool.submit(run, f"fm_noise_{tags[level]}",
+                                         noise_deck(vdd, level, oscillator.pair_kvco(code, level),
+                                                    oscillator.array.taps))
+                      for level in COMPARE_CONTROLS}
+        plain = {level: pool.submit(trim.frequencies, f"circuit_{tags[level]}",
+                                    with_tail_voltage(text), spans)
+                 for level, (text, spans) in decks.items()}
+        raised = {level: pool.submit(trim.frequencies, f"tail_step_{tags[level]}",
+                                     with_tail_step(text), spans)
+                  for level, (text, spans) in decks.items()}
+
+        circuit, voltage, tail_runs = {}, {}, {}
+        for level, (text, spans) in decks.items():
+            folder, freqs = plain[level].result()
+            circuit[level] = freqs[0]
+            time, wave = measure.read_columns(folder / "tail.txt", ["tail"])
+            voltage[level] = measure.average(time, wave["tail"], *spans[0])
+            tail_runs[level] = pool.submit(run, f"tail_noise_{tags[level]}",
+                                           tail_noise_deck(vdd, voltage[level]))
+        spectra = {level: {output: read_noise(job.result() / f"{output}_noise.txt")
+                           for output in NOISE_OUTPUTS}
+                   for level, job in noise_runs.items()}
+        tail_spectra = {level: read_noise(job.result() / "tail_noise.txt")
+                        for level, job in tail_runs.items()}
+        shifted = {level: job.result()[1][0] for level, job in raised.items()}
+
+    rows = [(level, circuit[level], shifted[level], voltage[level],
+             math.sqrt(at_offset(*tail_spectra[level]))) for level in COMPARE_CONTROLS]
+    tail = tail_table(out / "tail.txt", rows)
+    noise = {level: at_offset(*spectra[level]["fm"]) for level in COMPARE_CONTROLS}
+    tail_noise = {level: tail.frequency_noise(level) for level in COMPARE_CONTROLS}
 
     # PHASE NOISE OVER OFFSET, FOR THE DATASHEET
-    # columns: offset in Hz, then Leeson's part, the frequency noise's part and the sum in dBc/Hz
-    for level, (offsets, density) in spectra.items():
+    # columns: offset in Hz, then Leeson's part, the frequency noise's part (taps, Rb and tail)
+    # and the sum in dBc/Hz
+    for level in COMPARE_CONTROLS:
+        offsets, density = spectra[level]["fm"]
+        gain = tail.gain[tail.index(level)]
         lines = []
         for offset, value in zip(offsets, density):
             lee = oscillator.leeson(code, level, offset)
-            fm = jacl_model.frequency_noise_dbc(value, offset)
+            current = at_offset(*tail_spectra[level], offset)
+            fm = jacl_model.frequency_noise_dbc(
+                value + jacl_model.am_to_fm_noise(gain, math.sqrt(current)), offset)
             lines.append(f"{offset:.6g} {lee:.3f} {fm:.3f} {jacl_model.add_dbc(lee, fm):.3f}")
-        (Path(os.environ["SIGNOFF_DIR"]) / f"phase_noise_{round(level * 1000)}mv.txt").write_text(
-            "\n".join(lines) + "\n")
+        (out / f"phase_noise_{tags[level]}.txt").write_text("\n".join(lines) + "\n")
 
-    model = [oscillator.frequency(code, level) for level in COMPARE_CONTROLS]
-    errors = [100 * (m - c) / c for m, c in zip(model, circuit)]
-    noise_dbc = {level: oscillator.phase_noise(code, level, noise[level]) for level in COMPARE_CONTROLS}
+    model = {level: oscillator.frequency(code, level) for level in COMPARE_CONTROLS}
+    errors = {level: 100 * (model[level] - circuit[level]) / circuit[level] for level in COMPARE_CONTROLS}
+    noise_dbc = {level: oscillator.phase_noise(code, level, noise[level], tail_noise[level])
+                 for level in COMPARE_CONTROLS}
     point = oscillator.operating(code, jacl_model.TRIM_CONTROL)
 
     figures = {
-        "freq_error_pct": max(abs(error) for error in errors),
+        "freq_error_pct": max(abs(error) for error in errors.values()),
         "pn_1mhz_dbc": max(noise_dbc.values()),
         "code": code,
         "amplitude_v": point.amplitude,
@@ -394,12 +500,22 @@ def main():
         "kvco_mhz_v": oscillator.kvco(code, jacl_model.TRIM_CONTROL) / 1e6,
         "array_fit_ff": oscillator.array.fit_error * 1e15,
     }
-    for level, m, c, error in zip(COMPARE_CONTROLS, model, circuit, errors):
-        tag = f"{round(level * 1000)}mv"
-        figures[f"model_{tag}_ghz"] = m / 1e9
-        figures[f"circuit_{tag}_ghz"] = c / 1e9
-        figures[f"error_{tag}_pct"] = error
+    for level in COMPARE_CONTROLS:
+        tag = tags[level]
+        index = tail.index(level)
+        figures[f"model_{tag}_ghz"] = model[level] / 1e9
+        figures[f"circuit_{tag}_ghz"] = circuit[level] / 1e9
+        figures[f"error_{tag}_pct"] = errors[level]
         figures[f"pn_{tag}_dbc"] = noise_dbc[level]
+        figures[f"pn_leeson_{tag}_dbc"] = oscillator.leeson(code, level)
+        for output in ("tap1", "tap2", "tap3", "rb"):
+            figures[f"pn_{output}_{tag}_dbc"] = jacl_model.frequency_noise_dbc(
+                at_offset(*spectra[level][output]), jacl_model.OFFSET)
+        figures[f"pn_taps_rb_{tag}_dbc"] = jacl_model.frequency_noise_dbc(noise[level], jacl_model.OFFSET)
+        figures[f"pn_tail_{tag}_dbc"] = jacl_model.frequency_noise_dbc(tail_noise[level], jacl_model.OFFSET)
+        figures[f"amfm_{tag}_mhz_ma"] = tail.gain[index] / 1e9
+        figures[f"tail_noise_{tag}_na"] = tail.noise[index] * 1e9
+        figures[f"tail_drop_{tag}_mv"] = (vdd - tail.voltage[index]) * 1e3
     for name, value in figures.items():
         print(measure.format_figure(name, value))
 

@@ -374,36 +374,109 @@ at ss, 1.60 V and -40 C against the 5.5 ns DIV period. With the half-adder map t
 flow/config.mk, synthesis builds a faster increment and the routed design has 1.68 ns of
 setup slack at the slow corner.
 
-What the phase-noise estimate takes from .noise and what it assumes
--------------------------------------------------------------------
+What the phase-noise estimate takes from simulation and what it assumes
+-----------------------------------------------------------------------
 
-The model bench writes the estimate as Leeson's equation plus the frequency noise of the taps
-and gate resistors, at 1 MHz and over 10 kHz to 10 MHz.
+The model bench writes the estimate as Leeson's equation plus the frequency noise of the taps,
+the gate resistors and the tail current, at 1 MHz and over 10 kHz to 10 MHz. It prints each
+term on its own at 0.4, 0.9 and 1.4 V control, and the sum at each level.
 
-From ngspice runs at the corner:
+From ``.noise`` at the corner:
 
-- the core's differential noise current at the carrier, from ``.noise`` of the core with its
-  bias at the enabled operating point, and its 1/f corner from the same sweep (the highest
-  frequency at which the noise power is twice its carrier value)
+- the core's differential noise current at the carrier, from the core with its bias at the
+  enabled operating point, and its 1/f corner from the same sweep (the highest frequency at
+  which the noise power is twice its carrier value)
+- the frequency noise of the ladder, the tap reference and every Rb, from the ladder with the
+  varactor array, whose output is the sum of each pair's Kvco times its mean gate voltage less
+  its tap. Noise that is common to the taps and noise of each tap alone are therefore counted
+  with their correlation. Further analyses of the same deck weigh one tap alone, and the gates
+  of a second array whose taps are quiet sources at the ladder's DC voltages. They split the
+  term for the table below and do not enter the sum.
+- the tail's current noise, from jacl_bias and the core's tail mirror with the tail node held
+  at its running voltage by a 0 V source and read through a CCVS. The tank pins are held at
+  VDD, so the PMOS pair is off and only the mirror's current flows in that source.
+
+From ``.ac`` and transients at the corner:
+
 - the tank's loss conductance (coil, array, bank, buffer and wiring from ``.ac``), which sets
   Reff, the loaded Q and the noise of the tank itself
 - the amplitude, where the core's fundamental conductance from the driven runs cancels the
   tank's
-- the frequency noise of the ladder, the tap reference and every Rb, from one ``.noise`` run of
-  the ladder with the varactor array, whose output is the sum of each pair's Kvco times its
-  mean gate voltage less its tap. Noise that is common to the taps and noise of each tap
-  alone are therefore counted with their correlation
+- the AM-to-FM gain, from two whole-circuit transients a level in the trimmed band over the
+  same window, the second with 0.2 mA more into the tail node from the start, so the drift
+  after start-up cancels. In a longer run at ss_hot and 0.4 V, with the current stepped in
+  at 249 ns and set against a run without it, the shift settled within about 170 ns. Its last
+  8 % relaxed with about 60 ns, which puts the gain at 1 MHz within about 1 % of the
+  difference.
+- the tail's running voltage, the mean over that window of the run without the added current
 
 Assumed:
 
 - the noise factor is 1 plus the core's noise over the tank's, both at the operating point.
   The oscillating core switches and is quieter than that over part of each cycle, which
   ngspice can't show because it has no periodic noise analysis
-- the 1/f corner of the core's noise stands for the corner of Leeson's 1/f^3 region, and the
-  tail's noise converted up by the core's switching is left out
-- the pairs' slopes are those of the model at its own amplitude, taken as constant over the
-  offsets
+- the 1/f corner of the core's noise stands for the corner of Leeson's 1/f^3 region. The
+  tail's noise near twice the carrier, which the switching pairs turn into phase noise, is left
+  out, and only its noise near the offset is counted, through the AM-to-FM gain
+- the pairs' slopes are those of the model at its own amplitude, and the AM-to-FM gain is the
+  settled one from the transients, both taken as constant over the offsets
+- the ladder and the bias share no device, so the tail's frequency noise adds to the taps' in
+  power
 - VCTRL is a quiet source, because the loop filter's noise belongs to the synthesizer
+
+At ss_hot, with the trimmed code 2 (model bench, dBc/Hz at 1 MHz unless noted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - 0.4 V
+     - 0.9 V
+     - 1.4 V
+   * - Leeson
+     - -119.7
+     - -119.8
+     - -120.0
+   * - tap 1
+     - -105.6
+     - -112.8
+     - -125.7
+   * - tap 2
+     - -128.7
+     - -118.1
+     - -120.6
+   * - tap 3
+     - -114.5
+     - -121.0
+     - -113.1
+   * - Rb and gates
+     - -119.4
+     - -124.9
+     - -126.7
+   * - taps and Rb together
+     - -103.9
+     - -111.2
+     - -110.8
+   * - tail through AM-to-FM
+     - -89.0
+     - -90.1
+     - -92.3
+   * - sum
+     - -88.9
+     - -90.0
+     - -92.2
+   * - AM-to-FM gain (MHz/mA)
+     - -21.5
+     - -18.9
+     - -14.5
+   * - tail noise (nA/sqrt(Hz))
+     - 2.33
+     - 2.35
+     - 2.36
+
+The tail term lies about 15 dB above the taps and Rb together, so the estimate misses the
+specification's -106 dBc/Hz by about 17 dB and phase_noise stays in signoff/pending. The tail
+node ran 273 to 297 mV below VDD.
 
 Common tap noise from the ladder's core and the VB3 sink
 --------------------------------------------------------

@@ -67,6 +67,12 @@ def add_dbc(*levels):
     return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
 
 
+def am_to_fm_noise(gain, current_noise):
+    """Frequency-noise density in Hz^2/Hz of a tail current noise in A/sqrt(Hz) through a gain
+    in Hz/A."""
+    return (gain * current_noise) ** 2
+
+
 # TABLES
 def read_table(path, columns):
     """Rows of a characterisation table and its '# key value...' lines."""
@@ -266,6 +272,48 @@ class Core:
         return 0.5 * (low + high)
 
 
+# TAIL CURRENT THROUGH AM-TO-FM
+@dataclass
+class Tail:
+    control: np.ndarray              # V
+    gain: np.ndarray                 # frequency change per added tail current, Hz/A
+    noise: np.ndarray                # tail current noise at OFFSET, A/sqrt(Hz)
+    voltage: np.ndarray              # running tail voltage, V
+
+    @classmethod
+    def read(cls, path):
+        """Columns: control, frequency without and with the added current, tail voltage and
+        tail noise."""
+        data, keys = read_table(path, 5)
+        step = key(keys, "step_a", 1, path)[0]
+        offset = key(keys, "offset_hz", 1, path)[0]
+        if step <= 0:
+            raise ModelError(f"{path}: an added tail current of {step} A")
+        if not math.isclose(offset, OFFSET, rel_tol=1e-6):
+            raise ModelError(f"{path}: tail noise at {offset:g} Hz, expected {OFFSET:g}")
+        data = data[np.argsort(data[:, 0])]
+        if np.any(np.diff(data[:, 0]) <= 0):
+            raise ModelError(f"{path}: control points repeat")
+        if np.any(data[:, 1:3] <= 0):
+            raise ModelError(f"{path}: a frequency of zero or less")
+        if np.any(data[:, 3] <= 0) or np.any(data[:, 4] <= 0):
+            raise ModelError(f"{path}: a tail voltage or noise of zero or less")
+        gain = (data[:, 2] - data[:, 1]) / step
+        if np.any(gain == 0):
+            raise ModelError(f"{path}: the added tail current moved no frequency")
+        return cls(data[:, 0], gain, data[:, 4], data[:, 3])
+
+    def index(self, control):
+        found = np.nonzero(np.abs(self.control - control) < 1e-6)[0]
+        if len(found) != 1:
+            raise ModelError(f"no tail measurement at {control} V")
+        return int(found[0])
+
+    def frequency_noise(self, control):
+        index = self.index(control)
+        return am_to_fm_noise(self.gain[index], self.noise[index])
+
+
 # WHOLE OSCILLATOR
 @dataclass
 class Operating:
@@ -323,9 +371,11 @@ class Oscillator:
         return leeson(point.frequency, offset, self.noise_factor(point), self.temperature, power,
                       quality, self.core.flicker_corner)
 
-    def phase_noise(self, code, control, frequency_noise, offset=OFFSET):
-        """Leeson's term plus the frequency noise of the taps and gate resistors, dBc/Hz."""
-        return add_dbc(self.leeson(code, control, offset), frequency_noise_dbc(frequency_noise, offset))
+    def phase_noise(self, code, control, frequency_noise, tail_noise=0.0, offset=OFFSET):
+        """Leeson's term plus the frequency noise of the taps and gate resistors and that of the
+        tail, dBc/Hz. The ladder and the bias share no device, so their densities add."""
+        return add_dbc(self.leeson(code, control, offset),
+                       frequency_noise_dbc(frequency_noise + tail_noise, offset))
 
 
 def load(folder, temperature):

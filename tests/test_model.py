@@ -214,3 +214,138 @@ def test_noise_spectrum_must_reach_the_offset(tmp_path):
     path.write_text("garbled\n")
     with pytest.raises(Exception):
         bench.read_noise(path)
+
+
+# TAIL CURRENT THROUGH AM-TO-FM
+TAIL_ROWS = [
+    # control, frequency without and with 0.2 mA, tail voltage, tail noise
+    (0.4, 2.500e9, 2.496e9, 1.40, 5e-9),
+    (0.9, 2.450e9, 2.447e9, 1.38, 2e-9),
+    (1.4, 2.400e9, 2.398e9, 1.36, 1e-9),
+]
+
+
+def write_tail(path, rows=TAIL_ROWS, step=2e-4, offset=1e6):
+    lines = [f"# step_a {step:g}", f"# offset_hz {offset:g}"]
+    lines += [" ".join(f"{value:.9g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_am_to_fm_noise_known_answer():
+    # -20 MHz/mA times 5 nA/sqrt(Hz) is 100 Hz/sqrt(Hz), so 1e4 Hz^2/Hz and -83.01 dBc/Hz at 1 MHz
+    assert jacl_model.am_to_fm_noise(-2e10, 5e-9) == pytest.approx(1e4, rel=1e-12)
+    assert jacl_model.frequency_noise_dbc(1e4, 1e6) == pytest.approx(-83.0103, abs=1e-3)
+
+
+def test_tail_table_known_answer(tmp_path):
+    tail = jacl_model.Tail.read(write_tail(tmp_path / "tail.txt"))
+    # 4 MHz lower with 0.2 mA more is -20 MHz/mA, 3 MHz is -15 and 2 MHz is -10
+    assert list(tail.gain) == pytest.approx([-2e10, -1.5e10, -1e10], rel=1e-9)
+    # 100, 30 and 10 Hz/sqrt(Hz) of frequency noise
+    expected = {0.4: -83.0103, 0.9: -93.4679, 1.4: -103.0103}
+    for control, level in expected.items():
+        value = jacl_model.frequency_noise_dbc(tail.frequency_noise(control), 1e6)
+        assert value == pytest.approx(level, abs=1e-3)
+    with pytest.raises(ModelError, match="no tail measurement"):
+        tail.frequency_noise(0.6)
+
+
+def test_tail_table_in_either_order(tmp_path):
+    forward = jacl_model.Tail.read(write_tail(tmp_path / "forward.txt"))
+    backward = jacl_model.Tail.read(write_tail(tmp_path / "backward.txt", TAIL_ROWS[::-1]))
+    assert list(backward.control) == list(forward.control) == [0.4, 0.9, 1.4]
+    assert list(backward.gain) == pytest.approx(list(forward.gain))
+    # the frequencies swapped give a rising frequency with the tail current
+    swapped = [(c, raised, base, v, n) for c, base, raised, v, n in TAIL_ROWS]
+    assert jacl_model.Tail.read(write_tail(tmp_path / "swapped.txt", swapped)).gain[0] == pytest.approx(2e10)
+
+
+def test_tail_term_adds_to_the_phase_noise(tmp_path):
+    write_tank(tmp_path)
+    oscillator = jacl_model.load(tmp_path, 27.0)
+    leeson = oscillator.leeson(4, 0.9)
+    # 1e4 Hz^2/Hz from the taps and 3e4 from the tail make 4e4, -77.0 dBc/Hz at 1 MHz
+    expected = jacl_model.add_dbc(leeson, 10 * math.log10(4e4 / 2e12))
+    assert oscillator.phase_noise(4, 0.9, 1e4, 3e4) == pytest.approx(expected, abs=1e-9)
+    assert oscillator.phase_noise(4, 0.9, 1e4) < expected - 5
+
+
+def test_missing_tail_table_fails(tmp_path):
+    with pytest.raises(ModelError, match="missing"):
+        jacl_model.Tail.read(tmp_path / "tail.txt")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("# step_a 0.0002", "# step_a"),
+    ("# step_a 0.0002", "# step_a -0.0002"),
+    ("# offset_hz 1e+06", "# offset_hz 100000"),
+    ("# offset_hz 1e+06\n", ""),
+    ("1.4 5e-09", "1.4 x"),
+    ("1.4 5e-09", "1.4 -5e-09"),
+    ("1.4 5e-09", "1.4"),
+    ("2.496e+09", "2.5e+09"),
+    ("\n0.9 ", "\n0.4 "),
+])
+def test_garbled_tail_table_fails(tmp_path, old, new):
+    path = write_tail(tmp_path / "tail.txt")
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ModelError):
+        jacl_model.Tail.read(path)
+
+
+def test_bench_writes_the_tail_table(tmp_path):
+    tail = bench.tail_table(tmp_path / "tail.txt", TAIL_ROWS)
+    assert list(tail.gain) == pytest.approx([-2e10, -1.5e10, -1e10], rel=1e-9)
+    assert list(tail.noise) == pytest.approx([5e-9, 2e-9, 1e-9])
+
+
+# BENCH DECKS
+@pytest.fixture
+def corner_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def test_tail_decks_change_only_the_tail(corner_files):
+    text, _ = bench.trim.deck("JACL band code 2 at 0.4 V", [2], 0.4, 1.62)
+    stepped = bench.with_tail_step(text)
+    added = [line for line in stepped.splitlines() if line not in text.splitlines()]
+    assert added == ["Itail_step 0 xdut.xcore.tail dc 0.0002"]
+    assert stepped.replace(added[0] + "\n", "") == text
+    # the comparison deck only saves and writes the tail node besides
+    watched = bench.with_tail_voltage(text)
+    kept = [line for line in watched.splitlines() if "xcore.tail" not in line and "tail.txt" not in line]
+    assert kept == [line for line in text.splitlines() if not line.startswith(".save")]
+    assert ".save v(lp) v(ln) v(xdut.xcore.tail)" in watched
+
+
+def test_tail_decks_fail_on_an_unknown_deck(corner_files):
+    text, _ = bench.trim.deck("JACL band code 2 at 0.4 V", [2], 0.4, 1.62)
+    with pytest.raises(Exception, match="copies"):
+        bench.with_tail_step(text.replace(".save", "* save"))
+    with pytest.raises(Exception, match="copies"):
+        bench.with_tail_voltage(text.replace("wrdata tank.txt tank", ""))
+
+
+def test_tail_noise_deck_holds_the_tail_node(corner_files):
+    deck = bench.tail_noise_deck(1.62, 1.35)
+    assert bench.core_loads(1.62, "vdd", "vdd") in deck
+    assert "Vhold xcore.tail held 0" in deck
+    assert "Vrun held 0 dc 1.35 ac 1" in deck
+    assert "noise v(sense) vrun" in deck
+
+
+def test_noise_deck_writes_each_output_from_its_own_spectrum(corner_files):
+    deck = bench.noise_deck(1.62, 0.4, [-2e8, 2e7, -6e7], (0.05, 0.69, 0.96))
+    lines = deck.splitlines()
+    for index, output in enumerate(bench.NOISE_OUTPUTS):
+        at = lines.index(f"wrdata {output}_noise.txt onoise_spectrum")
+        assert lines[at - 2].startswith(f"noise v({output}) vctrl")
+        assert lines[at - 1] == f"setplot noise{2 * index + 1}"
+    assert "Etap1 tap1 0 vb1 0 2e+08" in lines
+    assert "Vquiet3 quiet3 0 0.96" in lines
+    rb = next(line for line in lines if line.startswith("Erb "))
+    assert "vb" not in rb and rb.count("xquiet.g") == 6
