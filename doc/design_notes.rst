@@ -249,7 +249,7 @@ code up to half a band step (about 20 MHz) off 2.442 GHz, those few MHz are not 
 Higher Kvco for the frozen code, not taken
 ------------------------------------------
 
-A trial on the design before the PMOS change raised |Kvco| by 1.45 to 1.7 times, with pairs
+A trial on the design before the PMOS change raised the magnitude of Kvco by 1.45 to 1.7 times, with pairs
 of 36, 11 and 16 units a side, Rb about 2.4 kohm, a 1.22 nH coil, a 260 um NMOS pair and a
 79:1 tail. The frozen code's drift fell to -0.6 to -0.7 MHz/K, fmin at ss_cold reached
 2.342 GHz and fmax at ss_hot 2.480 GHz, 3.5 MHz short, because the room trim fell on a near
@@ -341,7 +341,7 @@ amplitude, scaled by the ratio of the driven tank's capacitance to its own. The 
 to -0.09 % at tt, -0.39 % at ss_cold, -0.12 % at ss_hot and +0.16 % at ff_cold.
 
 Model frequency depends on how the core drive loads the common mode
-------------------------------------------------------------------
+-------------------------------------------------------------------
 
 The core drive reaches the tank through 25 ohm and 20 pF a side, which loads the tank
 common mode at twice the frequency with about 12 ohm. In the whole circuit that load is the
