@@ -1,0 +1,64 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("datasheet_table", ROOT / "tools" / "datasheet_table.py")
+datasheet_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet_table)
+
+CONFIG = """
+[[spec]]
+name = "power"
+figure = "normal.power_mw"
+max = 16
+unit = "mW"
+
+[[spec]]
+name = "oxide_fast_hot"
+figure = "trim.oxide_max_v"
+max = 1.98
+unit = "V"
+"""
+
+VALUES = """row,where,value
+power,tt,12.49
+power,ss_cold,9.1
+oxide_fast_hot,ff_cold temp=125.0,1.9605
+"""
+
+
+@pytest.fixture
+def run(tmp_path):
+    (tmp_path / "jacl.toml").write_text(CONFIG)
+    (tmp_path / "values.csv").write_text(VALUES)
+    return tmp_path
+
+
+def test_markdown_rows_keep_each_corner_and_condition(run):
+    text = datasheet_table.markdown(run / "jacl.toml", run / "values.csv")
+    lines = text.splitlines()
+    assert lines[2] == "| power (mW) | extracted | 12.49 | 9.1 |  |  | at most 16 |"
+    assert lines[3] == "| oxide_fast_hot (V) | extracted |  |  |  | 1.96 (temp=125.0) | at most 1.98 |"
+
+
+def test_readme_results_are_replaced_between_the_markers(run):
+    readme = run / "README.md"
+    readme.write_text(f"intro\n{datasheet_table.README_START}\nold table\n{datasheet_table.README_END}\nrest\n")
+    text = datasheet_table.replace_results(readme, "new table\n")
+    assert "old table" not in text
+    assert text.startswith("intro\n") and text.endswith(f"new table\n{datasheet_table.README_END}\nrest\n")
+
+
+def test_readme_without_markers_fails(run):
+    readme = run / "README.md"
+    readme.write_text("no table here\n")
+    with pytest.raises(SystemExit):
+        datasheet_table.replace_results(readme, "new table\n")
+
+
+def test_garbled_values_fail(run):
+    (run / "values.csv").write_text("name,value\npower,12\n")
+    with pytest.raises(SystemExit):
+        datasheet_table.markdown(run / "jacl.toml", run / "values.csv")
