@@ -5,7 +5,8 @@ JACL bias reference: start-up, output currents, supply and load regulation
 va vdda 0 {vdd}
 vena enda 0 pwl(0 0 100n 0 100.1n {vdd})
 rena enda ena 1k
-xa vdda 0 ena taila bufa prea jacl_bias
+xa vdda 0 ena taila gtaila bufa prea jacl_bias
+xgta vdda gtaila vdda vdda sky130_fd_pr__pfet_01v8 w=2040 l=0.25 nf=408 ad=296 as=296 pd=130 ps=130
 vta vdda tsa 0
 xlta taila taila tsa tsa sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=24.32 ps=36.48
 xlba bufa bufa bsa 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -16,7 +17,8 @@ xlpa prea prea psa psa sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 * SUPPLY RAMP WITH EN TIED HIGH
 vrb vddb 0 pwl(0 0 10n 0 110n {vdd})
 renb vddb enb 1k
-xb vddb 0 enb tailb bufb preb jacl_bias
+xb vddb 0 enb tailb gtailb bufb preb jacl_bias
+xgtb vddb gtailb vddb vddb sky130_fd_pr__pfet_01v8 w=2040 l=0.25 nf=408 ad=296 as=296 pd=130 ps=130
 vtb vddb tsb 0
 xltb tailb tailb tsb tsb sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=24.32 ps=36.48
 xlbb bufb bufb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -27,7 +29,7 @@ xlpb preb preb vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 
 vsc vddc 0 dc {vdd}
 elc vldc 0 vddc 0 1
 renc vddc enc 1k
-xc vddc 0 enc tailc bufc prec jacl_bias
+xc vddc 0 enc tailc gtailc bufc prec jacl_bias
 vtc vldc tsc 0
 xltc tailc tailc tsc tsc sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=24.32 ps=36.48
 xlbc bufc bufc bsc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -38,7 +40,7 @@ xlpc prec prec psc psc sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 * OUTPUT COMPLIANCE COPY
 vse vdde 0 {vdd}
 rene vdde ene 1k
-xe vdde 0 ene taile bufe pree jacl_bias
+xe vdde 0 ene taile gtaile bufe pree jacl_bias
 vte taile 0 1.0
 vbe vdde bufe 0.9
 vpe pree 0 0.9

@@ -19,7 +19,9 @@ IREF vref nref 100u
 XMR nref nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMF itail nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-XDUT vdd 0 itail tp tn jacl_core
+XDUT vdd 0 itail gtail tp tn jacl_core
+* 1 kohm from the diode to the tail gate, as the core had before its gate filter moved out
+XRF itail gtail 0 sky130_fd_pr__res_high_po w=1.41 l=3.55
 
 * TANK ALONE
 * The same coil and capacitance without the core give the tank conductance at the core's resonance.

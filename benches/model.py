@@ -118,7 +118,7 @@ echo "{code} $&yr $&yi" >> rest.txt""")
     return f"""JACL model: tank load of the bank by code, the buffer and the wiring, and the coil
 {includes()}
 {supply(vdd)}
-XBIAS vdd 0 en itail ibuf ipre jacl_bias
+XBIAS vdd 0 en itail gtail ibuf ipre jacl_bias
 XBUF vdd 0 tp tn ibuf outp outn jacl_buffer
 XPRE vdd 0 test ipre outp outn div jacl_prescaler
 XWIRE tp tn outp outn 0 jacl_wires
@@ -128,7 +128,7 @@ Cdiv div 0 5f
 
 * TAIL DIODE
 * The core itself is characterised on its own, so its tail mirror input sits on a tied-off copy.
-XCORE vdd 0 itail corecm corecm jacl_core
+XCORE vdd 0 itail gtail corecm corecm jacl_core
 Vcore corecm 0 0.6
 
 * BAND CODE
@@ -167,13 +167,13 @@ echo "# coil_h_ohm $&coil_l $&coil_r" >> rest.txt
 def core_loads(vdd, tank_p, tank_n):
     """Bias, with the buffer and prescaler on its other outputs, and the core on tank_p, tank_n."""
     return f"""{supply(vdd)}
-XBIAS vdd 0 en itail ibuf ipre jacl_bias
+XBIAS vdd 0 en itail gtail ibuf ipre jacl_bias
 XBUF vdd 0 bufcm bufcm ibuf outp outn jacl_buffer
 Vbuf bufcm 0 0.9
 XPRE vdd 0 test ipre outp outn div jacl_prescaler
 Cop outp 0 50f
 Con outn 0 50f
-XCORE vdd 0 itail {tank_p} {tank_n} jacl_core
+XCORE vdd 0 itail gtail {tank_p} {tank_n} jacl_core
 """
 
 

@@ -1,11 +1,9 @@
-.subckt jacl_core VDD VSS ITAIL TP TN
+.subckt jacl_core VDD VSS ITAIL GTAIL TP TN
 
 * TAIL MIRROR
-* 51 to 1 from the 100 uA reference, 2.5 uA/um. L = 0.25 um keeps the tail gate near 2.5 pF,
-* so the reference slews it within the start-up budget at ss_cold.
+* 51 to 1 from the 100 uA reference, 2.5 uA/um. The gate filter between ITAIL and GTAIL and
+* its start-up drive are in jacl_bias.
 XMD ITAIL ITAIL VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=5.8 pd=7.6 ps=7.6
-* tail gate filter, 1 kohm with the 2.5 pF tail gate
-XRF ITAIL GTAIL VSS sky130_fd_pr__res_high_po w=1.41 l=3.55
 XMT TAIL GTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=2040 l=0.25 nf=408 ad=296 as=296 pd=130 ps=130
 
 * PMOS PAIR

@@ -3,8 +3,8 @@
 .include jacl_counter.spice
 
 .subckt jacl_vco VDD VSS EN VCTRL B2 B1 B0 TEST LP LN OUTP OUTN DIV CLK_REF RST_N SDO DONE
-XBIAS VDD VSS EN ITAIL IBUF IPRE jacl_bias
-XCORE VDD VSS ITAIL LP LN jacl_core
+XBIAS VDD VSS EN ITAIL GTAIL IBUF IPRE jacl_bias
+XCORE VDD VSS ITAIL GTAIL LP LN jacl_core
 XVAR LP LN VCTRL VB1 VB2 VB3 VSS jacl_varactor
 XLAD VDD VSS EN VB1 VB2 VB3 jacl_ladder
 XBANK LP LN B2 B1 B0 VDD VSS jacl_bank

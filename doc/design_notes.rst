@@ -451,3 +451,38 @@ alone would take about 1.4 mA more at ff_cold. A linear filter on the reference 
 VB1 to 1 % within 1 us unless its corner is above about 1.6 MHz. An 8 kHz RC on the gates of
 ME, Mu1 and Mps in a scratch run reached -107.4 dBc/Hz, but it needs a start-up bypass, which
 is a change of the architecture and is not made.
+
+Tail drive released on a slow edge
+----------------------------------
+
+The first tail-gate drive switched the replica loop and its sink off from one NOR gate fed by
+an RC delay, so the gate output crossed the supply over about 15 ns. For that time the sink
+was half off while the switch from the replica's drain to GTAIL was still closed, and the
+replica pulled GTAIL up. At ss_cold GTAIL ended 47 mV above ITAIL and the tail came out about
+40 % low, to recover only with the 200 kohm and 50 pF filter (several microseconds). Two
+inverters now square the release edge, so the switch and the sink open together.
+
+Replica drive copied the reference's overshoot
+----------------------------------------------
+
+With the drive ended about 10 ns after the reference flag, the tail sat at the level that the
+reference had during its overshoot (169 uA against 68 uA at ss_cold, 35 ns after EN), and the
+filter kept that error for microseconds. The overshoot came from the start-up node S, which
+the kick devices pulled down to about 0.2 V at the EN edge, so the kicks only acted once the
+weak pull-up had restored S, and then drove NB past its final value. S now has a 72 fF MIM
+capacitor to VDD and a pull-down four times as strong, which put the reference at 90 % in
+about 12 ns at ss_cold (27 ns before). The drive also ends about 70 ns after the flag at
+ss_cold, so the reference has settled when GTAIL is let go.
+
+The same capacitor first went from S to VSS. The supply-ramp case of the bias bench then
+took 105 ns at ss_cold and 204 ns at ss_hot, because the sub-uA pull-up had to charge it
+before any kick could act. Tied to VDD, it carries S up with the supply.
+
+Switch leakage through the gate filter
+--------------------------------------
+
+A transmission gate from the replica's drain to GTAIL left GTAIL 3 mV above ITAIL at ss_hot
+with the drive off. After release the replica's drain sits at VDD, and its pfet leaked
+10.6 nA into GTAIL, which the 200 kohm turns into a tail error of about 4 %. The switch is
+now an nfet alone, and the GTAIL pull-up is a long device. Any leakage on GTAIL must stay
+well under 1 nA for the same reason.

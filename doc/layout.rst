@@ -34,9 +34,8 @@ The cross-coupled pairs sit on the left and the tail mirror on the right.
   every row ends in a dummy finger tied to VDD.
 - The row rails run out to a TAIL bus on the left of the array, which also takes the PMOS
   pair's source rail, and to the GTAIL and VDD buses on the right.
-- The gate filter resistor lies under the array in its own p+ ring, which metal 1 ties to
-  the NMOS ring. Its ITAIL head is under the strap that joins the diode device's drain and
-  gate rails.
+- The tail gate filter is in jacl_bias, so the core brings out both ends of it: the strap
+  that joins the diode device's drain and gate rails (ITAIL) and the gate bus (GTAIL).
 
 Pins
 ----
@@ -58,7 +57,10 @@ Pins
      - right edge, top of the supply bus
    * - ITAIL
      - metal 3
-     - bottom, on the strap above the filter resistor
+     - bottom of the tail array, on the diode device's strap
+   * - GTAIL
+     - metal 3
+     - bottom of the tail array, on the gate bus
 
 Results
 -------

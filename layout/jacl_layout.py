@@ -327,8 +327,7 @@ TAIL_UNITS = 52        # units of two fingers in each row
 MIRROR_UNITS = 2       # diode units in each mirror row
 TAIL_PITCH = 8.1
 TAIL_BUS = 2.4
-FILTER_W, FILTER_L = 1.41, 3.55
-FILTER_HEIGHT = 2 * (RING + 0.6) + FILTER_W
+TAIL_Y = 4.47          # bottom of the tail ring
 
 
 def tail_mirror(cell, x0, y0):
@@ -431,23 +430,10 @@ def poly_resistor(cell, x0, y0, w, l):
     return heads
 
 
-def tail_filter(cell, x_itail, y0, x_gate_bus):
-    """Gate filter resistor in its own ring, ITAIL head under the diode strap, GTAIL head to the gate bus."""
-    centre = y0 + RING + 0.6 + FILTER_W / 2
-    body = snap(x_itail + 1.04)
-    ring = (body - 2.08 - 0.6 - RING, y0, body + FILTER_L + 2.08 + 0.6 + RING, y0 + FILTER_HEIGHT)
-    guard_ring(cell, *ring, PSDM)
-    itail, gtail = poly_resistor(cell, body, centre, FILTER_W, FILTER_L)
-    via_stack(cell, *itail, MET1, MET3)
-    via_stack(cell, *gtail, MET1, MET3)
-    box(cell, MET3, gtail[0], gtail[1], x_gate_bus, gtail[3])
-    return {"ring": ring, "itail": itail}
-
-
 def jacl_core(library):
     cell = library.new_cell("jacl_core")
     pair = cross_pair(cell, 0.0, 0.0)
-    tail = tail_mirror(cell, pair["right"] + 1.0 + TAIL_BUS + 1.0 + 0.18, FILTER_HEIGHT + 1.0 + 0.18)
+    tail = tail_mirror(cell, pair["right"] + 1.0 + TAIL_BUS + 1.0 + 0.18, TAIL_Y)
 
     # TAIL NET
     box(cell, MET2, pair["right"] - 0.5, pair["tail_rail"][0], tail["tail_bus"][0] + 1.0, pair["tail_rail"][1])
@@ -455,15 +441,11 @@ def jacl_core(library):
          pair["tail_rail"][1] - ENCLOSE)
     box(cell, MET3, tail["tail_bus"][0], pair["tail_rail"][0], tail["tail_bus"][1], pair["tail_rail"][1])
 
-    # GATE FILTER
-    strap_x = (tail["strap"][0] + tail["strap"][1]) / 2
-    filt = tail_filter(cell, strap_x, 0.0, tail["gate_bus"][1])
-    box(cell, MET3, tail["strap"][0], filt["itail"][1], tail["strap"][1], tail["strap_top"])
-    box(cell, MET3, tail["gate_bus"][0], filt["itail"][1], tail["gate_bus"][1], tail["bottom"])
-    label(cell, MET3, "ITAIL", tail["strap"][0], filt["itail"][3] + 0.6, tail["strap"][1], filt["itail"][3] + 2.0)
-
-    # SUBSTRATE TIE
-    box(cell, MET1, pair["p_ring"][2] - RING, 0.0, filt["ring"][0] + RING, RING)
+    # TAIL MIRROR PINS
+    # The gate filter sits in jacl_bias, so the gate bus and the diode strap are both pins.
+    box(cell, MET3, tail["strap"][0], tail["bottom"], tail["strap"][1], tail["strap_top"])
+    label(cell, MET3, "ITAIL", tail["strap"][0], tail["bottom"], tail["strap"][1], tail["bottom"] + 1.4)
+    label(cell, MET3, "GTAIL", tail["gate_bus"][0], tail["bottom"], tail["gate_bus"][1], tail["bottom"] + 1.4)
 
     top = max(pair["top"], tail["top"])
     box(cell, BOUNDARY, -0.5, -0.5, tail["right"] + 0.5, top + 0.5)
