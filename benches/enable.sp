@@ -4,20 +4,21 @@ JACL oxide from enable with VCTRL at the top of its allowed range
 .include benches/fixture.spice
 
 * ENABLE
-* The tail starts the tank within about 50 ns of EN while VB3 takes about 200 ns, so each
-* pair sees VCTRL and its gate swing over a well still near VSS. Code 0 has the largest Rp.
+* The tail starts the tank within about 50 ns of EN, long before the taps are up, so VCTRL
+* sits at the top of its allowed range while the ladder holds VCI. The run ends well after
+* VCI is released at every corner (about 350 ns at ss_hot). Code 0 has the largest Rp.
 Ven en_drive 0 PWL(0 0 1n 0 1.1n {vdd})
 Vtest test_drive 0 0
 Vb2 b2_drive 0 0
 Vb1 b1_drive 0 0
 Vb0 b0_drive 0 0
-Vctrl vctrl_drive 0 1.6
+Vctrl vctrl_drive 0 1.45
 
 Inoise lp ln TRRANDOM(1 20p 0 1.2u 0)
 
 .save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)
 + v(xdut.xvar.gp1) v(xdut.xvar.gn1) v(xdut.xvar.gp2) v(xdut.xvar.gn2) v(xdut.xvar.gp3) v(xdut.xvar.gn3)
-.tran 10p 450n 0 10p
+.tran 10p 550n 0 10p
 
 .control
 run

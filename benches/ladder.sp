@@ -12,10 +12,17 @@ JACL ladder: taps, loop stability, start-up, supply shift, noise and current
 va vdd 0 dc {vdd} ac 0 pulse({vdd} {vdd} 0 1n 1n 1 2)
 ven enx 0 dc {vdd} pulse({vdd} {vdd} 0 1n 1n 1 2)
 ren enx en 1k
-xa vdd 0 en vb1 vb2 vb3 jacl_ladder
+xa vdd 0 en vctrl vci vb1 vb2 vb3 jacl_ladder
 c1 vb1 0 {cwell}
 c2 vb2 0 {cwell}
 c3 vb3 0 {cwell}
+
+* CONTROL AND ITS LOAD
+* VCTRL sits at the top of its allowed range, and VCI carries the six gates behind Rb.
+vctrl ctrlx 0 dc 1.45
+rctrl ctrlx vctrl 1k
+rci vci cil 830
+cci cil 0 12.7p
 
 * RF CURRENT
 * It rises over 10 ns, because a sine switched on at full size leaves a charge of irf/(2 pi frf)
@@ -44,6 +51,8 @@ it1 0 xa.g1 dc 0 ac 0
 vt3 xa.g3 t31 dc 0 ac 0
 rt3 t31 xa.u3 1e12 noisy=0
 it3 0 xa.g3 dc 0 ac 0
+* The bypass timer is held at VSS for the loop runs with the filters bypassed.
+rbyp xa.tf 0 1e12 noisy=0
 
 * LONE RESISTORS FOR THE NOISE CHECKS
 * 100 kohm for the 4kTR check, and one varactor gate resistor Rb
@@ -56,7 +65,7 @@ rtemp tnode 0 1meg
 
 .control
 set failed = 0
-save v(vdd) v(en) v(vb1) v(vb2) v(vb3) v(xa.vl1) v(xa.vl3) i(va)
+save v(vdd) v(en) v(vb1) v(vb2) v(vb3) v(xa.vl1) v(xa.vl3) v(vci) v(xa.filter) i(va)
 
 * OPERATING POINT WITH EN HIGH
 op
@@ -148,6 +157,17 @@ end
 let settle_ns = settle*1e9
 set f_operr = "$&op_err"
 set f_settle = "$&settle_ns"
+let i_bypass = vecmax((v(xa.filter) lt $vddv/2)*(time lt 10u)*idx)
+let bypass_ns = (time[i_bypass + 1] - t_en)*1e9
+set f_bypass = "$&bypass_ns"
+let i_hold = vecmax((v(vci) lt 0.5*1.45)*(time lt 10u)*idx)
+let hold_release_ns = (time[i_hold + 1] - t_en)*1e9
+set f_release = "$&hold_release_ns"
+let vci_end = v(vci)[i_end]
+if abs(vci_end - 1.45) gt 0.01
+  set failed = 1
+  echo VCI does not follow VCTRL after start-up
+end
 let off_ua = -1e6*i(va)[vecmax((time lt 19n)*idx)]
 set f_off = "$&off_ua"
 let i_off = vecmax((time lt 30.06u)*idx)
@@ -308,53 +328,68 @@ alter r.xa.xrg3.rbody resistance=1e12
 alter rtc = 1e-3
 alter rt1 = 1e-3
 alter rt3 = 1e-3
-foreach loop c 1 3
-  alter vt$loop acmag=1
-  ac dec 20 1k 10g
-  if $loop eq c
-    let tvx = -v(xa.pga)/v(xa.pg)
-  else
-    let tvx = -v(xa.u$loop)/v(xa.g$loop)
+* state 0 runs with the filters in, state 1 with them bypassed
+foreach state 0 1
+  if $state eq 1
+    alter rbyp = 1e-3
   end
-  set p_tv = $curplot
-  alter vt$loop acmag=0
-  alter it$loop acmag=1
-  ac dec 20 1k 10g
-  alter it$loop acmag=0
-  let iv = i(vt$loop)
-  let ti = iv/(1 - iv)
-  let tv = {$p_tv}.tvx
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let mag = db(t)
-  let ph = 180/pi*cph(t)
-  let n = length(mag)
-  let kc = 0
-  let k = 1
-  while k lt n
-    if mag[k] lt 0
-      let kc = k
-      break
+  foreach loop c 1 3
+    alter vt$loop acmag=1
+    ac dec 20 1k 10g
+    if $loop eq c
+      let tvx = -v(xa.pga)/v(xa.pg)
+    else
+      let tvx = -v(xa.u$loop)/v(xa.g$loop)
     end
-    let k = k + 1
+    set p_tv = $curplot
+    alter vt$loop acmag=0
+    alter it$loop acmag=1
+    ac dec 20 1k 10g
+    alter it$loop acmag=0
+    let iv = i(vt$loop)
+    let ti = iv/(1 - iv)
+    let tv = {$p_tv}.tvx
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let mag = db(t)
+    let ph = 180/pi*cph(t)
+    let n = length(mag)
+    let kc = 0
+    let k = 1
+    while k lt n
+      if mag[k] lt 0
+        let kc = k
+        break
+      end
+      let k = k + 1
+    end
+    if kc eq 0
+      set failed = 1
+      echo loop $loop in state $state has no unity-gain crossing
+      let pm = 0
+    else
+      let w = mag[kc - 1]/(mag[kc - 1] - mag[kc])
+      let pm = 180 + ph[kc - 1] + w*(ph[kc] - ph[kc - 1])
+    end
+    if mag[0] lt 10
+      set failed = 1
+      echo loop $loop in state $state has too little gain at 1 kHz
+    end
+    if abs(ph[0]) gt 30
+      set failed = 1
+      echo loop $loop in state $state is not negative feedback at 1 kHz
+    end
+    set f_pms$state$loop = "$&pm"
   end
-  if kc eq 0
-    set failed = 1
-    echo loop $loop has no unity-gain crossing
-    let pm = 0
-  else
-    let w = mag[kc - 1]/(mag[kc - 1] - mag[kc])
-    let pm = 180 + ph[kc - 1] + w*(ph[kc] - ph[kc - 1])
-  end
-  if mag[0] lt 10
-    set failed = 1
-    echo loop $loop has too little gain at 1 kHz
-  end
-  if abs(ph[0]) gt 30
-    set failed = 1
-    echo loop $loop is not negative feedback at 1 kHz
-  end
-  set f_pm$loop = "$&pm"
 end
+alter rbyp = 1e12
+
+* WORST OF BOTH STATES
+let pm_c = min($f_pms0c, $f_pms1c)
+let pm_1 = min($f_pms01, $f_pms11)
+let pm_3 = min($f_pms03, $f_pms13)
+set f_pmc = "$&pm_c"
+set f_pm1 = "$&pm_1"
+set f_pm3 = "$&pm_3"
 
 if $failed gt 0
   echo ladder bench failed a check, figures withheld
@@ -385,6 +420,14 @@ else
   echo step_vb3_mv = $f_step3
   echo ring_vb1_pct = $f_ring1
   echo ring_vb3_pct = $f_ring3
+  echo bypass_ns = $f_bypass
+  echo hold_release_ns = $f_release
+  echo core_loop_filter_pm_deg = $f_pms0c
+  echo core_loop_bypass_pm_deg = $f_pms1c
+  echo vb1_loop_filter_pm_deg = $f_pms01
+  echo vb1_loop_bypass_pm_deg = $f_pms11
+  echo vb3_loop_filter_pm_deg = $f_pms03
+  echo vb3_loop_bypass_pm_deg = $f_pms13
   echo core_loop_pm_deg = $f_pmc
   echo vb1_loop_pm_deg = $f_pm1
   echo vb3_loop_pm_deg = $f_pm3

@@ -78,9 +78,9 @@ echo "{level} $&yr $&yi $&k1r $&k1i $&k2r $&k2i $&k3r $&k3i" >> array.txt""")
     return f"""JACL model: varactor array on the ladder's taps, differential admittance by control
 {includes()}
 {supply(vdd)}
-XLAD vdd 0 en vb1 vb2 vb3 jacl_ladder
+XLAD vdd 0 en vctrl vci vb1 vb2 vb3 jacl_ladder
 Vctrl vctrl 0 0.9
-XVAR tp tn vctrl vb1 vb2 vb3 0 jacl_varactor
+XVAR tp tn vci vb1 vb2 vb3 0 jacl_varactor
 
 * TANK SIDES
 * The coupling caps block DC, so any tank common mode serves.
@@ -272,11 +272,11 @@ def noise_deck(vdd, control, slopes):
     return f"""JACL model: frequency noise of the ladder taps and gate resistors at {control} V
 {includes()}
 {supply(vdd)}
-XLAD vdd 0 en vb1 vb2 vb3 jacl_ladder
+XLAD vdd 0 en vctrl vci vb1 vb2 vb3 jacl_ladder
 * The loop filter's own noise belongs to the synthesizer, so VCTRL is a quiet source here.
 Vctrl vctrl 0 dc {control} ac 1
 Vcm tank 0 0.9
-XVAR tank tank vctrl vb1 vb2 vb3 0 jacl_varactor
+XVAR tank tank vci vb1 vb2 vb3 0 jacl_varactor
 Efm fm 0 poly({len(terms)}) {nodes} 0 {gains}
 
 .control

@@ -19,9 +19,9 @@ FIRST_CODES = [3, 4, 5]          # the middle of the bank, where the trim lands 
 CONTROLS = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
 # Every control level starts the tank from its own operating point, which settles faster
 # and more evenly than a step from the level before. The levels run from the top of the
-# allowed range, so the oxide figure includes a start with VCTRL at 1.6 V, to below the
+# allowed range, so the oxide figure includes a start with VCTRL at 1.45 V, to below the
 # range, where the curve folds back.
-SWEEP = [1.6, 1.4, 1.2, 1.0, 0.8, 0.6, 0.4, 0.0]
+SWEEP = [1.45, 1.4, 1.2, 1.0, 0.8, 0.6, 0.4, 0.0]
 START_WAIT = 225e-9              # five VCTRL time constants (45 ns) after start
 CODE_WAIT = 80e-9                # a code step settles within 0.001 % in 60 ns
 MEASURE = 24e-9                  # two halves of 21 cycles or more at 1.95 GHz (code 7, ss_hot)

@@ -1,4 +1,4 @@
-.subckt jacl_ladder VDD VSS EN VB1 VB2 VB3
+.subckt jacl_ladder VDD VSS EN VCTRL VCI VB1 VB2 VB3
 
 * ENABLE INVERTER
 XMinvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -121,7 +121,7 @@ XMci1 PGA A TC VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=80 ad=58 as=58 pd=42
 XMci2 DC B TC VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=80 ad=58 as=58 pd=423.2 ps=423.2
 XMcl2 DC DC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8
 XMcl1 PGA DC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8
-XMct TC NB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=40 ad=23.2 as=23.2 pd=171.6 ps=171.6
+XMct TC NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8
 XRgc PGA PG VSS sky130_fd_pr__res_high_po w=1 l=1  $ loop break, opened by the testbench
 XCpg PG ZPG sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ sets the crossover of the wide OTA
 XRzpg ZPG VDD VSS sky130_fd_pr__res_high_po w=1 l=2  $ zero near the crossover
@@ -177,7 +177,7 @@ XM1i2 D1 G1 T1 VSS sky130_fd_pr__nfet_01v8_lvt w=192 l=2 nf=32 ad=27.84 as=27.84
 XM1l2 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ long L, because D1 follows VDD and O1 does not
 XM1l1 O1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XRg1 U1 G1 VSS sky130_fd_pr__res_high_po w=1 l=1  $ loop break, opened by the testbench
-XM1t T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
+XM1t T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
 * M1 is wide because it sits in triode at 50 mV when hot. A narrow one has little gain there, and
 * the slow VB1 loop then lets the core's current noise through to the mean of the taps.
 XM1 VL1 O1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=23.2 pd=169.28 ps=169.28  $ 94 uA when hot
@@ -233,34 +233,93 @@ XCz3 VL3 U3 sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ cancels the pole of R3 on U3
 XMb3 O3 E U3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pulls O3 down while VB3 is far below, standard Vt to stay off when hot
 
 * DIVIDER
-XRdh VL3 VM2 VSS sky130_fd_pr__res_high_po w=1 l=29.27  $ VB2 by Rdl/(Rdh + Rdl), sum near 33 kohm so that VB2 settles with VB3
+* Four copies a side, so the divider alone charges CB2 during start-up.
+XRdh VL3 VM2 VSS sky130_fd_pr__res_high_po w=1 l=29.27  $ VB2 by Rdl/(Rdh + Rdl)
+XRdhb VL3 VM2 VSS sky130_fd_pr__res_high_po w=1 l=29.27
+XRdhc VL3 VM2 VSS sky130_fd_pr__res_high_po w=1 l=29.27
+XRdhd VL3 VM2 VSS sky130_fd_pr__res_high_po w=1 l=29.27
 XRdl VM2 VL1 VSS sky130_fd_pr__res_high_po w=1 l=71.42
+XRdlb VM2 VL1 VSS sky130_fd_pr__res_high_po w=1 l=71.42
+XRdlc VM2 VL1 VSS sky130_fd_pr__res_high_po w=1 l=71.42
+XRdld VM2 VL1 VSS sky130_fd_pr__res_high_po w=1 l=71.42
 
-* PIN FEED
-* The pins must settle within tens of ns: each well sits on 1 to 2.5 pF of gate capacitance
-* and follows every VCTRL step by about half until the feed recharges it. With 0.8 Mohm here
-* Kvco halved in the trim sweep (ratio 2.38 at tt). About 5 kohm keeps that under 25 ns and
-* still steers the 4.9 GHz current into the pin MIM rather than into the loop outputs.
-XRf1 VL1 VB1 VSS sky130_fd_pr__res_high_po w=0.35 l=5
-XRf2 VM2 VB2 VSS sky130_fd_pr__res_high_po w=0.7 l=5  $ half, because VB2 also charges through the divider
-XRf3 VL3 VB3 VSS sky130_fd_pr__res_high_po w=0.35 l=5
-XCb1a VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCb1b VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCb2a VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCb2b VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCb3a VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCb3b VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* PIN FILTERS
+* The wells couple to VCI through each pair's gate capacitance Cv (about 2.4, 0.86 and 1.03 pF
+* in effect), so CB is near 25 Cv at cap low to keep the Kvco dip after a control step
+* under 5 %.
+XRt1 VL1 VB1 VSS sky130_fd_pr__res_high_po w=0.35 l=90  $ about 100 kohm
+XRt2 VM2 VB2 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XRt3 VL3 VB3 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XCb1a VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCb1b VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCb1c VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCb1d VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCb1e VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCb1f VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCb2a VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCb2b VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCb2c VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCb2d VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCb2e VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCb3a VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XCb3b VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XCb3c VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XCb3d VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
+* FILTER BYPASS
+* Closed from EN until TF passes the inverter threshold, so the loop outputs charge CB directly.
+* Rs1 and Rs3 put a zero near 3 MHz on each loop while CB hangs on its output.
+XMs1 VL1 BYPASS S1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRs1 S1 VB1 VSS sky130_fd_pr__res_high_po w=1 l=1
+XMs3 VL3 FILTER S3 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XRs3 S3 VB3 VSS sky130_fd_pr__res_high_po w=1 l=2
+XMs2n VM2 BYPASS VB2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ lvt, VB2 sits mid-rail at 1.62 V and -40 C
+XMs2p VM2 FILTER VB2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* CONTROL HOLD
+* VCI stays at VSS until TH passes the inverter threshold, because the tank reaches full
+* swing long before the taps and VCTRL plus the gate swing over a low well passes 1.98 V.
+* The gate is lvt on both sides to stay below 200 ohm from 0 to 1.45 V at ss and -40 C.
+XMvn VCTRL RUN VCI VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMvp VCTRL RUNB VCI VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=23.2 pd=165.8 ps=165.8
+XMvd VCI RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* START TIMERS
+* VCI is released first and the bypass opened later, so that the charge of the gates'
+* step onto the wells is taken by the loops rather than by the 100 kohm filters.
+XRth EN TH VSS sky130_fd_pr__res_high_po w=0.35 l=230  $ about 250 ns to the threshold
+XCth TH VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XMthr TH ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMthp HD TH VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long L against the slow edge
+XMthn HD TH VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrnp RUN HD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrnn RUN HD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrbp RUNB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrbn RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRtf EN TF VSS sky130_fd_pr__res_high_po w=0.35 l=265  $ about 600 ns to the threshold
+XCtf TF VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XMtfr TF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtfp FD TF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtfn FD TF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two more stages sharpen the slow edge of FD, so the switches open together.
+XMep FE FD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen FE FD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMgp FG FE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgn FG FE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfp FILTER FG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMfn FILTER FG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbp BYPASS FILTER VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbn BYPASS FILTER VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DISABLE
 XMofp PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lifts PG and Cpg in about 40 ns
 XMofn NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMof3 O3 EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMof1 O1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpd1 VB1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpd2 VB2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpd3 VB3 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VL3 holds about 5 pF in Cz3 and Cc3, which would otherwise take about 100 ns to drain through Rf3.
-* Cz1 pulls VL1 about 50 mV below VSS when U1 falls, and Mpl1 clamps it.
+XMpd1 VB1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpd2 VB2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpd3 VB3 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Cz3 and Cc3 hold about 5 pF on VL3, and Cz1 pulls VL1 about 50 mV below VSS when U1 falls.
 XMpl3 VL3 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpl1 VL1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends jacl_ladder

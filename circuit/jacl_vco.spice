@@ -5,8 +5,8 @@
 .subckt jacl_vco VDD VSS EN VCTRL B2 B1 B0 TEST LP LN OUTP OUTN DIV CLK_REF RST_N SDO DONE
 XBIAS VDD VSS EN ITAIL IBUF IPRE jacl_bias
 XCORE VDD VSS ITAIL LP LN jacl_core
-XVAR LP LN VCTRL VB1 VB2 VB3 VSS jacl_varactor
-XLAD VDD VSS EN VB1 VB2 VB3 jacl_ladder
+XVAR LP LN VCI VB1 VB2 VB3 VSS jacl_varactor
+XLAD VDD VSS EN VCTRL VCI VB1 VB2 VB3 jacl_ladder
 XBANK LP LN B2 B1 B0 VDD VSS jacl_bank
 XBUF VDD VSS LP LN IBUF OUTP OUTN jacl_buffer
 XPRE VDD VSS TEST IPRE OUTP OUTN DIV jacl_prescaler

@@ -33,8 +33,9 @@ Ports
      - enables bias, core, ladder and buffer
    * - VCTRL
      - in
-     - 0.4 to 1.4 V working, 0 to 1.6 V allowed
-     - varactor gates through res_high_po, about 19 pF behind 0.7 kohm, no DC load.
+     - 0.4 to 1.4 V working, 0 to 1.45 V allowed
+     - varactor gates through a transmission gate (200 ohm at most) and res_high_po, about
+       19 pF behind 0.7 kohm, no DC load. Disconnected for about 250 to 360 ns after EN.
        Frequency falls as VCTRL rises
    * - B2 B1 B0
      - in
@@ -91,8 +92,8 @@ Modes
 Tuning
 ------
 
-The synthesizer must clamp VCTRL to 0 to 1.6 V, because above 1.6 V the lowest-tap pair's
-oxide passes 1.98 V. Below 0.4 V the curve folds back, but the frequency at 0 V lies above the
+The synthesizer must clamp VCTRL to 0 to 1.45 V. Above that the lowest-tap pair's oxide can
+pass 1.98 V at fast and hot corners, where the tail current and so the gate swing are largest. Below 0.4 V the curve folds back, but the frequency at 0 V lies above the
 band (at least 2.521 GHz), so a loop that starts at 0 V climbs past the fold-back and locks.
 The first plot shows every band code at tt from the model, with the transistor points of the
 trimmed band. The second gives Kvco between the 0.2 V steps of the trimmed band at every

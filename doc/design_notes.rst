@@ -324,7 +324,13 @@ The core reaches full swing about 50 ns after EN, while VB1 takes about 50 ns an
 gate swing over a well still near VSS, and the largest gate-to-well voltage is 2.19 to
 2.38 V over the corners against 1.98 V. Holding the tail until the taps are up would break
 the 100 ns start-up at ss_cold, so the fix must bring the taps up within the core's start.
-It is not made yet, and oxide_at_enable stands in signoff/pending.
+
+The varactor gates now hang on VCI, which the ladder holds at VSS through an nfet until a
+start timer releases it (about 250 ns at tt, 360 ns at ss_hot), and which then follows VCTRL
+through an lvt transmission gate. A plain nfet switch would be open at ss_cold, where VCTRL
+near 0.9 V leaves it and a standard pfet below threshold at 1.62 V. The gate measures at most
+164 ohm from 0 to 1.45 V at ss_cold. The allowed VCTRL range is lowered to 0 to 1.45 V, which
+bounds the oxide at fast and hot, and the enable bench raises EN with VCTRL at 1.45 V.
 
 
 Model read high where the core switches hardest
@@ -451,3 +457,44 @@ alone would take about 1.4 mA more at ff_cold. A linear filter on the reference 
 VB1 to 1 % within 1 us unless its corner is above about 1.6 MHz. An 8 kHz RC on the gates of
 ME, Mu1 and Mps in a scratch run reached -107.4 dBc/Hz, but it needs a start-up bypass, which
 is a change of the architecture and is not made.
+
+Tap noise through a 5 kohm pin feed
+-----------------------------------
+
+With the 5 kohm feed and about 2 pF on each pin, the taps' own noise at 1 MHz at ss_hot was
+37, 29 and 41 nV/sqrt(Hz) on VB1, VB2 and VB3 (ladder bench), most of the phase noise. Each
+pin now has a 100 kohm res_high_po in series and a MIM bypass of about 59, 25 and 29 pF to VSS
+(corner near 27 kHz), sized from the effective gate-to-well capacitance of each pair so that
+the Kvco dip after a control step stays under 5 % at cap low. The same run now gives 1.4, 2.7
+and 2.8 nV/sqrt(Hz). A switch across each filter resistor is closed from EN until a second
+timer opens it (about 530 ns at tt, 740 ns at ss_hot), so the loop outputs charge the bypass
+caps directly. With the noise filtered, the core amplifier's tail and the VB1 amplifier's tail
+are halved, and the ladder draws 877 uA at tt against 939 uA.
+
+VB2 stepped when its start-up feed opened
+-----------------------------------------
+
+VB2 has no loop of its own, and the divider alone (6.6 kohm) charges 25 pF with a 165 ns time
+constant. The first start-up feed was a second divider at a quarter of the impedance, switched
+in from VL3 and VL1 while the bypass was closed. It gave three failures in the ladder bench.
+
+- The switch resistance shifted its ratio, so VB2 stood 1 to 5 % off and crept back through
+  the filter (settle_ns of 2 to 9 us).
+- The timer's slow edge opened the top switch tens of ns before the bottom one, which pulled
+  VB2 toward VL1 by 1.5 %.
+- Its 110 uA moved VL1 by 0.6 mV through the finite gain of the VB1 amplifier, which is 1.2 %
+  of VB1 at ss_hot, and VB1 kept that error on its filter when the feed opened.
+
+The divider now has four copies a side all the time, and a transmission gate across the VB2
+filter resistor closes with the other bypass switches, so the loads of VL1 and VL3 do not
+change when the filters open. The gate is lvt, because a standard gate at mid-rail stayed open
+at ss_cold and left VB2 18 % low. Two more inverter stages sharpen the timer's edge. The
+divider's extra 83 uA is paid back by the halved amplifier tails.
+
+Loops lost margin with the bypass closed
+----------------------------------------
+
+With the bypass caps hung straight on the loop outputs, the VB3 loop had 61 degrees of phase
+margin at ff_cold and the VB1 loop 66 degrees at ss_hot (ladder bench, bypass state). A
+res_high_po of about 0.3 kohm on VB1 and 0.65 kohm on VB3 in series with each switch puts a zero
+near the crossover. Both states now hold at least 73 degrees at the four corners.
