@@ -270,10 +270,11 @@ Start-up
 --------
 
 The tank reaches 90 % of its final amplitude 51.7 ns after EN at ss_cold (extracted, same
-run). The enable bench starts the whole circuit from EN with VCTRL at 1.6 V and code 0. The
-core reaches full swing within about 50 ns, while VB3 takes about 235 ns at tt to reach 90 %
-of its value, so each pair briefly sees VCTRL and its gate swing over a well still low, and
-the varactor oxide reaches 2.14 to 2.30 V, above the 1.98 V that the other rows hold.
+run). The core reaches full swing within about 50 ns, long before the ladder taps are up, so
+the ladder holds the varactor gates at VSS and connects them to VCTRL only after its start
+timer (about 250 ns at tt and 360 ns at ss_hot). The enable bench starts the whole circuit from
+EN with VCTRL at 1.45 V and code 0, and the largest varactor gate-to-well voltage is 1.46 V at
+ss_cold, 1.67 V at tt, 1.58 V at ff_cold and 1.81 V at ss_hot.
 
 .. image:: startup.png
 

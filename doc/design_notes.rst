@@ -498,3 +498,14 @@ With the bypass caps hung straight on the loop outputs, the VB3 loop had 61 degr
 margin at ff_cold and the VB1 loop 66 degrees at ss_hot (ladder bench, bypass state). A
 res_high_po of about 0.3 kohm on VB1 and 0.65 kohm on VB3 in series with each switch puts a zero
 near the crossover. Both states now hold at least 73 degrees at the four corners.
+
+Kvco dip after a control step still above 5 %
+---------------------------------------------
+
+With the tap filters in, the VCTRL step bench gives a dip of 17.3 % at 0.4 V and 12.0 % at
+1.4 V at tt (23.1 % and 11.8 % with the 5 kohm feed), and 12.5 % and 9.7 % at ff_cold. A
+scratch copy of the tt step run with the inner nodes saved shows two known parts. VCTRL itself
+settles with about 28 ns (the fixture's 1 kohm and the gates' Cc and Cv through Rb and the
+control gate), so it is still 3.5 % short 100 ns after the step. VB1 follows the step by about
+4 % through Cv, as sized. The rest, about 10 % at 0.4 V and 4 % at 1.4 V, has not been traced,
+and the dip is not mended.
