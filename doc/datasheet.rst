@@ -33,8 +33,9 @@ Ports
      - enables bias, core, ladder and buffer
    * - VCTRL
      - in
-     - 0.4 to 1.4 V working, 0 to 1.6 V allowed
-     - varactor gates through res_high_po, about 19 pF behind 0.7 kohm, no DC load.
+     - 0.4 to 1.4 V working, 0 to 1.45 V allowed
+     - varactor gates through a transmission gate (200 ohm at most) and res_high_po, about
+       19 pF behind 0.7 kohm, no DC load. Disconnected for about 250 to 360 ns after EN.
        Frequency falls as VCTRL rises
    * - B2 B1 B0
      - in
@@ -91,8 +92,8 @@ Modes
 Tuning
 ------
 
-The synthesizer must clamp VCTRL to 0 to 1.6 V, because above 1.6 V the lowest-tap pair's
-oxide passes 1.98 V. Below 0.4 V the curve folds back, but the frequency at 0 V lies above the
+The synthesizer must clamp VCTRL to 0 to 1.45 V. Above that the lowest-tap pair's oxide can
+pass 1.98 V at fast and hot corners, where the tail current and so the gate swing are largest. Below 0.4 V the curve folds back, but the frequency at 0 V lies above the
 band (at least 2.521 GHz), so a loop that starts at 0 V climbs past the fold-back and locks.
 The first plot shows every band code at tt from the model, with the transistor points of the
 trimmed band. The second gives Kvco between the 0.2 V steps of the trimmed band at every
@@ -269,10 +270,11 @@ Start-up
 --------
 
 The tank reaches 90 % of its final amplitude 51.7 ns after EN at ss_cold (extracted, same
-run). The enable bench starts the whole circuit from EN with VCTRL at 1.6 V and code 0. The
-core reaches full swing within about 50 ns, while VB3 takes about 235 ns at tt to reach 90 %
-of its value, so each pair briefly sees VCTRL and its gate swing over a well still low, and
-the varactor oxide reaches 2.14 to 2.30 V, above the 1.98 V that the other rows hold.
+run). The core reaches full swing within about 50 ns, long before the ladder taps are up, so
+the ladder holds the varactor gates at VSS and connects them to VCTRL only after its start
+timer (about 250 ns at tt and 360 ns at ss_hot). The enable bench starts the whole circuit from
+EN with VCTRL at 1.45 V and code 0, and the largest varactor gate-to-well voltage is 1.46 V at
+ss_cold, 1.67 V at tt, 1.58 V at ff_cold and 1.81 V at ss_hot.
 
 .. image:: startup.png
 

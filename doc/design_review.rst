@@ -393,3 +393,57 @@ models and the recorded figures and ran no simulation. Rows 42 to 49 are that re
        and takes the final amplitude from it (903 mV at ss_cold). t90 is 51.7 ns at ss_cold
        on the present tail.
      - startup
+   * - 42
+     - A fixed 40 ns window for the tail gate's start-up drive does not wait for the
+       reference, which starts at 27 to 37 ns at ss_cold and near 80 ns at ss devices, res and
+       cap low, 125 C, 1.62 V. GTAIL is then released short of its level, and through 200 kohm
+       and 30 pF the tail takes microseconds to turn on, against 100 ns.
+     - high
+     - FIX42
+     - startup at ss_cold; bias_startup; the crossings
+   * - 43
+     - A tenfold copy of the tail sink on NB adds about 3.5 pF to NB and slows the reference's
+       start (46.4 ns at ss_hot against 50 ns).
+     - high
+     - FIX43
+     - bias_startup at every corner and at the crossings
+   * - 44
+     - Releasing the tap filter switches within the core's start-up leaves the taps far from
+       final, and through RT CB (2 to 5 us) they would take 8 to 20 us to reach 1 %, against
+       ladder_startup's 1000 ns. VB2's feed through the divider is slow with its bypass in
+       place.
+     - high
+     - FIX44
+     - ladder_startup; oxide_at_enable
+   * - 45
+     - With the switches closed, the VB1 and VB3 loops drive the bypass capacitors directly,
+       which lowers their output poles six to seven times and their margin from 77 to about
+       40 degrees.
+     - medium
+     - FIX45
+     - ladder_core_margin, ladder_vb1_margin and ladder_vb3_margin in both switch states
+   * - 46
+     - Cv/(Cv + CB) with the measured effective Cv (about 2.4 pF for pair 1) and the MIM 11 %
+       low at cap low gives a Kvco dip above 5 % for pairs 1 and 3 with the planned bypasses.
+     - medium
+     - FIX46
+     - vctrl_step at every corner
+   * - 47
+     - A plain transmission gate in series with VCTRL is nearly off at ss_cold with 0.9 V on
+       it (both standard devices below threshold at 1.62 V), tens of kohm against 12.7 pF.
+     - medium
+     - FIX47
+     - vctrl_step and trim at ss_cold; oxide_at_enable
+   * - 48
+     - Benches that start from the operating point cannot see slow filters settle: the tail
+       node moves GTAIL through XMT's Cgd as the oscillation builds, and the error decays over
+       microseconds, while the 0.02 % window check passes on the slow drift.
+     - medium
+     - FIX48
+     - normal, trim, frozen and the model's whole-circuit runs
+   * - 49
+     - The model's tail term adds whole-circuit transients at every corner, 3 to 12 minutes of
+       CI on top of 31 minutes.
+     - low
+     - FIX49
+     - CI wall time in doc/ci.rst
