@@ -15,6 +15,7 @@ Vctrl vctrl_drive 0 0.9
 + v(xdut.xvar.gp1) v(xdut.xvar.gn1) v(xdut.xvar.gp2) v(xdut.xvar.gn2) v(xdut.xvar.gp3) v(xdut.xvar.gn3)
 + v(xdut.xbank.xu2a_gate) v(xdut.xbank.xu2a_sp) v(xdut.xbank.xu2a_sn)
 + v(xdut.xbank.xu0_gate) v(xdut.xbank.xu0_sp) v(xdut.xbank.xu0_sn)
++ v(xdut.gtail) v(xdut.itail) v(xdut.xlad.vl1) v(xdut.xlad.vm2) v(xdut.xlad.vl3)
 .tran 5p 240n 0 5p
 
 .control
@@ -24,6 +25,15 @@ let output = v(outp) - v(outn)
 let supply = i(vdd)
 let tail = v(xdut.xcore.tail)
 wrdata normal.txt tank output supply tail
+
+* SLOW FILTERS
+* The tail gate and tap filters carry no DC, so a drop across them is what the start of the
+* oscillation left behind, still decaying over microseconds in the window.
+let gate_filter = v(xdut.gtail) - v(xdut.itail)
+let tap1_filter = v(xdut.vb1) - v(xdut.xlad.vl1)
+let tap2_filter = v(xdut.vb2) - v(xdut.xlad.vm2)
+let tap3_filter = v(xdut.vb3) - v(xdut.xlad.vl3)
+wrdata filters.txt gate_filter tap1_filter tap2_filter tap3_filter
 
 * OXIDE STRESS
 * varactor gate to its tap, bank switch gate to its nodes (on and off units), core gate to drain and source

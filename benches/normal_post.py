@@ -19,6 +19,8 @@ def main():
         measure.settled_frequency(time, wave["tank"], START, STOP), step)
     power = -measure.average(time, wave["supply"], START, STOP) * vdd
     oxide = measure.read_labelled(folder / "oxide.txt", "oxide", 3)
+    filter_time, filters = measure.read_columns(folder / "filters.txt", ["gate", "tap1", "tap2", "tap3"])
+    inside = measure.window(filter_time, START, STOP)
 
     figures = {
         "fosc_ghz": frequency / 1e9,
@@ -27,6 +29,8 @@ def main():
         "tank_vpp_mv": measure.peak_to_peak(time, wave["tank"], START, STOP) * 1e3,
         "tail_vds_mv": (vdd - measure.average(time, wave["tail"], START, STOP)) * 1e3,
         "oxide_max_v": max(oxide),
+        "gate_filter_mv": abs(filters["gate"][inside]).max() * 1e3,
+        "tap_filter_mv": max(abs(filters[tap][inside]).max() for tap in ("tap1", "tap2", "tap3")) * 1e3,
     }
     for name, value in figures.items():
         print(measure.format_figure(name, value))
