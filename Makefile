@@ -127,7 +127,7 @@ crossings: build
 RUN ?= build/signoff/jacl/spec
 plots:
 	$(PYTHON) tools/plot_datasheet.py $(RUN)
-	$(PYTHON) tools/datasheet_table.py $(RUN)/values.csv --out doc/characteristics.rst --readme README.md
+	$(PYTHON) tools/datasheet_table.py $(RUN)/values.csv --out doc/characteristics.rst --readme README.md --further doc/further.rst
 
 # resonator fit from the C-V table, into doc/tables/tuning_fit.txt
 fit:

@@ -62,3 +62,39 @@ def test_garbled_values_fail(run):
     (run / "values.csv").write_text("name,value\npower,12\n")
     with pytest.raises(SystemExit):
         datasheet_table.markdown(run / "jacl.toml", run / "values.csv")
+
+
+def model_log(folder, corner, shift):
+    where = folder / "model" / corner
+    where.mkdir(parents=True)
+    figures = []
+    for index, level in enumerate(datasheet_table.LEVELS):
+        for _, pattern in datasheet_table.TERMS:
+            figures.append(f"{pattern.format(level)}={-120 + shift + index:.2f}")
+    (where / "command.log").write_text(f"model {corner}: " + ", ".join(figures) + "\n")
+
+
+def test_phase_noise_terms_keep_levels_in_order_at_each_corner(tmp_path):
+    for number, corner in enumerate(datasheet_table.CORNERS):
+        model_log(tmp_path, corner, number)
+    table = dict(datasheet_table.phase_noise_terms(tmp_path))
+    assert table["tail"] == ["-120.0, -119.0, -118.0", "-119.0, -118.0, -117.0",
+                             "-118.0, -117.0, -116.0", "-117.0, -116.0, -115.0"]
+
+
+def test_phase_noise_terms_without_a_term_fail(tmp_path):
+    for corner in datasheet_table.CORNERS:
+        model_log(tmp_path, corner, 0)
+    log = tmp_path / "model" / "ss_hot" / "command.log"
+    log.write_text(log.read_text().replace("pn_tail_900mv_dbc", "pn_other_900mv_dbc"))
+    with pytest.raises(SystemExit, match="pn_tail_900mv_dbc"):
+        datasheet_table.phase_noise_terms(tmp_path)
+
+
+def test_further_figures_read_deck_and_post_logs(tmp_path):
+    where = tmp_path / "core" / "tt"
+    where.mkdir(parents=True)
+    (where / "run.log").write_text("tail_ma = 4.21\nloop_gain = 3.13\n")
+    table = dict(datasheet_table.further(tmp_path))
+    assert table["tail current (mA) and loop gain"] == ["4.21, 3.13", "", "", ""]
+    assert table["power, test mode off (mW)"] == ["", "", "", ""]
