@@ -12,11 +12,12 @@ synthesizer's divider, and a test path (squarer, TSPC divide-by-16, counter) let
 measure the frequency and trim the band code.
 
 ```
-   jacl_bias       constant-gm res_high_po reference with start-up, EN: feeds core, buffer, prescaler
+   jacl_bias       constant-gm res_high_po reference with start-up, EN; tail gate filter and its start drive
    jacl_core       PMOS tail, PMOS and NMOS lvt cross-coupled pairs, tail mirror (drawn) -> LP, LN
    jacl_coil       1.97 nH lumped coil, Q = 8, outside the drawn core                    LP -- LN
    jacl_varactor   three pairs of 20 um pfet_01v8 units, Cc and Rb each side (drawn)
-   jacl_ladder     taps VB1..VB3 from a pnp anchor and a bandgap-style current
+   jacl_ladder     taps VB1..VB3 from a pnp anchor and a bandgap-style current, pin filters,
+                   VCTRL held off the varactor gates until the taps are up               -> VCI
    jacl_bank       B2..B0, binary switched cap_mim_m3_1, fixed centring cap
    jacl_buffer     MIM coupling, divider bias, NMOS followers                            -> OUTP, OUTN
    jacl_prescaler  split-gate squarer, four TSPC divide-by-2 stages, header on TEST     -> DIV
@@ -34,41 +35,17 @@ into the schematic's instances (`tools/merge_fingers.py`, `make extract`).
 
 ## Results
 
-The figures below are from one `.ci/run` of commit d30808b in a clean clone (`signoff run
-signoff/jacl.toml`), at tt (1.8 V, 27 C) unless a corner is named. The core, the varactor
-array and the band bank are simulated from their extracted layouts (Magic, capacitance
-only), and the other blocks from their schematics with estimated wire loads. The model
-(`model/jacl_model.py`) is built from block runs at each corner by the model bench, and its
-figures are marked. `doc/datasheet.rst` gives every corner, and `signoff/pending` lists what
-is still missed.
+The tables below are written by `tools/datasheet_table.py` (`make plots`) from the values.csv
+and bench logs of one `signoff run signoff/jacl.toml`, named in `doc/datasheet.rst` with its
+commit. The source column says whether a figure comes from the whole circuit with the drawn
+blocks extracted (Magic, capacitance only) and the others from their schematics with
+estimated wire loads, from one block's schematic, from the model (`model/jacl_model.py`,
+built from block runs at each corner by the model bench), or from the counter's logic bench
+and routed netlist. `doc/datasheet.rst` gives further figures, and `signoff/pending` lists
+what is still missed.
 
-| figure | value | limit | bench |
-|---|---|---|---|
-| frequency, code 4, 0.9 V | 2.434 GHz | 2.400 to 2.4835 GHz | normal |
-| power, test mode off | 12.49 mW | at most 16 mW | normal |
-| buffer swing, differential | 1598 mVpp (1183 at ss_cold) | at least 400 mVpp | normal |
-| trimmed code | 4 (4 at ss_cold, 2 at ss_hot, 5 at ff_cold) | | trim |
-| lowest frequency, 1.4 V | 2.360 GHz (2.377 at most over the corners) | at most 2.400 GHz | trim |
-| highest frequency, 0.4 V | 2.509 GHz (2.509 at least over the corners) | at least 2.4835 GHz | trim |
-| Kvco max over min, 0.2 V steps | 1.31 (1.18 at ss_cold, 1.24 at ss_hot, 1.40 at ff_cold) | at most 1.6 (stretch 1.3) | trim |
-| Kvco ratio, five mismatch samples | 1.29 to 1.33 | at most 1.6 | trim |
-| frequency at 0 V control | 2.521 GHz (2.521 at least over the corners) | at least 2.4835 GHz | trim |
-| largest varactor oxide voltage, 1.6 to 0 V | 1.80 V (1.98 at ss_hot) | at most 1.98 V | trim |
-| largest varactor oxide voltage from EN, VCTRL 1.6 V | 2.25 V (2.30 at ff_cold), missed | at most 1.98 V | enable |
-| start-up to 90 % amplitude | 51.7 ns at ss_cold | at most 100 ns | startup |
-| divide ratio in test mode | 16 at every corner | 15.99 to 16.01 | testmode |
-| bias start-up | 46.4 ns at ss_hot | at most 50 ns | bias |
-| small-signal loop gain | 3.13 (2.57 at ss_cold) | at least 2.5 | core |
-| phase noise at 1 MHz, model estimate | -103.8 dBc/Hz at ss_hot (0.4 V), missed | at most -106 dBc/Hz at ss_hot | model |
-| model against transistors, 0.4, 0.9 and 1.4 V | 0.39 % at most (ss_cold) | at most 0.5 % | model |
-| counter read against the model | within 0.56 counts, no failed check | within 1 count | counter |
-| counter flow, slow and fast corners | no violation, setup slack 1.68 ns, hold slack 0.10 ns | no violation, no negative slack | flow |
-| whole test path on transistors, CLK_REF at 1 GHz | 155 counts against 155.5 | within 1 count | testpath |
-
-The frozen-trim rows (a code trimmed at 27 C and 1.8 V, held at the corner) miss the
-lowest frequency at ss_cold and ff_cold by 2.3 and 6.2 MHz and stand in `signoff/pending`
-with three recorded attempts. The ladder's taps, loop margins, start-up and noise come from
-the ladder bench at each corner and are in the datasheet.
+<!-- results: written by tools/datasheet_table.py from a sign-off run's values.csv -->
+<!-- end of results -->
 
 ## Use
 
@@ -102,8 +79,8 @@ bench at one corner is `make bench BENCH=trim CORNER=ss_cold`.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for analog and logic |
-| EN | in | CMOS | enables bias, core, ladder and buffer. The ladder taps settle within about 0.5 us of EN (ladder bench). With VCTRL high at EN the varactor oxide passes 1.98 V for a few hundred nanoseconds (enable bench, listed in signoff/pending). Until the taps come up faster, the synthesizer should hold VCTRL low for the first microsecond after EN. That case has not been simulated |
-| VCTRL | in | 0.4 to 1.4 V working, 0 to 1.6 V allowed | varactor gates through res_high_po only, about 19 pF behind 0.7 kohm with no DC load. Frequency falls as VCTRL rises. The synthesizer must clamp VCTRL to 0 to 1.6 V, because above that the lowest-tap pair's oxide passes 1.98 V. Below 0.4 V the curve folds back, but f at 0 V stays above 2.4835 GHz, so a loop that starts at 0 V climbs past the fold-back and locks |
+| EN | in | CMOS | enables bias, core, ladder and buffer. The tank reaches full swing within about 50 ns. The ladder holds the varactor gates at VSS until its start timer (about 250 ns at tt, 360 ns at ss_hot), then connects them to VCTRL, so the frequency follows VCTRL from then on. The tap filters are bypassed until about 600 ns after EN |
+| VCTRL | in | 0.4 to 1.4 V working, 0 to 1.45 V allowed | varactor gates through a 160 ohm lvt transmission gate and res_high_po only, about 12.7 pF behind 0.83 kohm with no DC load. Frequency falls as VCTRL rises. The synthesizer must clamp VCTRL to 0 to 1.45 V, because above that the lowest-tap pair's oxide passes 1.98 V at ff devices, res and cap low, 125 C and 1.98 V, where the amplitude is largest. Each tap pin is filtered at about 27 kHz, so Kvco dips by the wells' share for a few microseconds after a step (vctrl_step bench). Below 0.4 V the curve folds back, but f at 0 V stays above 2.4835 GHz, so a loop that starts at 0 V climbs past the fold-back and locks |
 | B2 B1 B0 | in | CMOS | band code, 7 is the most capacitance (lowest frequency) |
 | TEST | in | CMOS | test mode: prescaler on |
 | LP, LN | analog | | tank nodes, to the lumped coil |
