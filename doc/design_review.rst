@@ -364,26 +364,39 @@ models and the recorded figures and ran no simulation. Rows 42 to 49 are that re
        0.4 V, 0.2 mA more into the tail moved the frequency by -4.2 MHz, and the tail carried
        2.2 nA/sqrt(Hz) at 1 MHz through a 1 kohm, 2.5 pF gate filter: about -90 dBc/Hz.
      - high
-     - FIX37
+     - The 1 kohm filter left the core, which now has a GTAIL pin beside ITAIL. jacl_bias filters
+       the tail gate with 200 kohm of res_high_po and a 50 pF pfet MOS capacitor to VDD, and
+       drives GTAIL from a tenfold replica of the tail diode for the first tens of ns after EN.
+       The model adds the tail term from two transients a level (0.2 mA into the tail node) and
+       .noise of the bias with the tail mirror. The tail noise at 1 MHz at ss_hot fell from
+       2.33 to 0.091 nA/sqrt(Hz), and the tail term is -116.9 dBc/Hz at 0.4 V.
      - phase_noise (the model's tail term); startup; bias_startup
    * - 38
      - The amplitude has no bound. At ff devices, res and cap low, 125 C, 1.98 V and VCTRL at
        1.6 V, pair 1's gate-to-well voltage reached 2.109 V.
      - high
-     - FIX38
+     - The allowed control range ends at 1.45 V, and the synthesizer clamps VCTRL there. The trim
+       sweep starts at 1.45 V, and a project row holds its oxide at ff devices, res and cap low,
+       1.98 V and 125 C (1.96 V on the drawn design before the tail and tap changes).
      - oxide_fast_hot; oxide_stress_tuning
    * - 39
      - Halving the ladder's impedance (row 33) buys 3 dB on an estimate that misses its
        largest term, for most of the power margin. A filter at each tap pin does more, but the
        well then couples to VCTRL through Cv, so Kvco dips above the filter's corner.
      - high
-     - FIX39
+     - Row 33 is not taken. Each tap pin has 100 kohm of res_high_po and a MIM bypass of about
+       59, 25 and 29 pF (near 25 Cv), bypassed by a switch until about 600 ns after EN. The
+       taps' own noise at 1 MHz at ss_hot fell from 37, 29 and 41 to 1.4, 2.7 and 2.8
+       nV/sqrt(Hz), and the ladder's current could fall from 939 to 877 uA at tt.
      - phase_noise (the tap terms); vctrl_step; ladder_startup
    * - 40
      - Supply pushing of about -33 MHz/V on a supply shared with the logic turns 1 mV of
        ripple at 1 MHz into a spur near -36 dBc.
      - medium
-     - FIX40
+     - The normal bench at tt, code 4 and 0.9 V reads 2.4410 GHz at 1.62 V and 2.4228 GHz at
+       1.98 V, -50.6 MHz/V. The supply noise must stay below about 44 nV/sqrt(Hz) at 1 MHz
+       to keep its term 10 dB under -106 dBc/Hz, and 1 mV of ripple at 1 MHz gives a spur near
+       -32 dBc (datasheet). A separate analog supply is the integrator's choice.
      - the normal bench at 1.62 and 1.98 V (datasheet)
    * - 41
      - The start-up bench took its final amplitude at 150 ns, while the taps still settled
@@ -399,13 +412,18 @@ models and the recorded figures and ran no simulation. Rows 42 to 49 are that re
        cap low, 125 C, 1.62 V. GTAIL is then released short of its level, and through 200 kohm
        and 30 pF the tail takes microseconds to turn on, against 100 ns.
      - high
-     - FIX42
+     - The drive ends on a condition: a flag F falls once the reference's sink is up, and a
+       res_high_po delay holds the drive for about 70 ns more at ss_cold. Until F falls, a
+       resistor pulls the replica's drain down without the reference. The replica's sink is a
+       37:1 copy of a cascoded PB branch. t90 at ss_cold is about 22 ns with this drive alone.
      - startup at ss_cold; bias_startup; the crossings
    * - 43
      - A tenfold copy of the tail sink on NB adds about 3.5 pF to NB and slows the reference's
        start (46.4 ns at ss_hot against 50 ns).
      - high
-     - FIX43
+     - The replica's sink hangs on PB, not NB, and the reference's start-up node has a 72 fF
+       MIM to VDD and a stronger pull-down. bias_startup fell from 46.4 to 16.9 ns at ss_hot and
+       from 38.4 to 10.9 ns at ss_cold.
      - bias_startup at every corner and at the crossings
    * - 44
      - Releasing the tap filter switches within the core's start-up leaves the taps far from
@@ -413,37 +431,50 @@ models and the recorded figures and ran no simulation. Rows 42 to 49 are that re
        ladder_startup's 1000 ns. VB2's feed through the divider is slow with its bypass in
        place.
      - high
-     - FIX44
+     - VCI is released by a first timer (about 250 ns at tt) and the filter bypass opened by a
+       second (about 530 ns at tt, 740 ns at ss_hot), after the loops have taken the gates' step.
+       The VB2 divider runs four copies of each resistor at all times. ladder_startup reads
+       302 to 659 ns.
      - ladder_startup; oxide_at_enable
    * - 45
      - With the switches closed, the VB1 and VB3 loops drive the bypass capacitors directly,
        which lowers their output poles six to seven times and their margin from 77 to about
        40 degrees.
      - medium
-     - FIX45
+     - Small res_high_po resistors in series with the VB1 and VB3 bypass switches put a zero near
+       3 MHz on each loop while CB hangs on it. The ladder bench runs every margin in both
+       states, and the worst is 73.1 deg (VB1, ss_hot, bypass closed).
      - ladder_core_margin, ladder_vb1_margin and ladder_vb3_margin in both switch states
    * - 46
      - Cv/(Cv + CB) with the measured effective Cv (about 2.4 pF for pair 1) and the MIM 11 %
        low at cap low gives a Kvco dip above 5 % for pairs 1 and 3 with the planned bypasses.
      - medium
-     - FIX46
+     - CB is sized from the effective Cv at cap low: 59, 25 and 29 pF.
      - vctrl_step at every corner
    * - 47
      - A plain transmission gate in series with VCTRL is nearly off at ss_cold with 0.9 V on
        it (both standard devices below threshold at 1.62 V), tens of kohm against 12.7 pF.
      - medium
-     - FIX47
+     - The hold switch in series with VCTRL is an lvt transmission gate, at most 164 ohm from 0 to
+       1.45 V at ss_cold, with a pull-down on VCI.
      - vctrl_step and trim at ss_cold; oxide_at_enable
    * - 48
      - Benches that start from the operating point cannot see slow filters settle: the tail
        node moves GTAIL through XMT's Cgd as the oscillation builds, and the error decays over
        microseconds, while the 0.02 % window check passes on the slow drift.
      - medium
-     - FIX48
+     - The normal bench prints the drop left across the tail gate filter and the tap filters in
+       its window (1.2 and 2.6 mV at tt). Through the tail's gm and the AM-to-FM gain, and
+       through pair 1's Kvco, they move the measured frequency by about 1 and 0.5 MHz, which
+       the whole-circuit figures include as the circuit's real state a few hundred ns after
+       start. No run waits the microseconds for them to decay.
      - normal, trim, frozen and the model's whole-circuit runs
    * - 49
      - The model's tail term adds whole-circuit transients at every corner, 3 to 12 minutes of
        CI on top of 31 minutes.
      - low
-     - FIX49
+     - The tail term runs at every corner, because the datasheet gives every term at every
+       corner. The model bench grew from about 3.3 to 5.5 CPU minutes a corner. The trim's
+       mismatch samples and frozen runs step only the codes that the trim search needs, and
+       the drawn blocks' sign-off runs beside the whole macro's.
      - CI wall time in doc/ci.rst
