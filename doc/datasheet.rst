@@ -13,6 +13,12 @@ a squarer and a TSPC divide-by-16 feed a counter in sky130_fd_sc_hd, which measu
 frequency over 1024 periods of a 16 MHz tester reference and shifts the count out. The core,
 the varactor array and the bank are drawn (doc/layout.rst).
 
+The tail's gate is filtered at about 16 kHz (200 kohm and a 50 pF MOS capacitor in jacl_bias)
+and each tap pin at about 27 kHz (100 kohm and 25 to 59 pF of MIM in jacl_ladder), so that
+neither the bias reference nor the ladder reaches the frequency at 1 MHz. A replica of the
+tail diode drives the tail gate for the first tens of ns after EN, and switches across the
+tap filters stay closed until the ladder's loops have settled.
+
 Ports
 -----
 
@@ -30,7 +36,8 @@ Ports
    * - EN
      - in
      - CMOS
-     - enables bias, core, ladder and buffer
+     - enables bias, core, ladder and buffer. The tank is at full swing within about 50 ns,
+       and VCTRL reaches the varactor gates 250 to 360 ns after EN
    * - VCTRL
      - in
      - 0.4 to 1.4 V working, 0 to 1.45 V allowed
@@ -180,86 +187,10 @@ oxide_at_enable and phase_noise miss their limits and stand in signoff/pending.
 
 .. include:: characteristics.rst
 
-Further figures of the same run:
+Further figures of the same run, with the phase noise by term (written by the same
+generator from the benches' logs):
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - frequency, code 4, 0.9 V (GHz)
-     - 2.434
-     - 2.448
-     - 2.370
-     - 2.480
-   * - trimmed code, trim error at 0.9 V (MHz)
-     - 4, -7.9
-     - 4, +5.6
-     - 2, +12.5
-     - 5, +4.4
-   * - weakest and strongest Kvco step (MHz/V)
-     - -125, -164
-     - -162, -191
-     - -139, -173
-     - -117, -163
-   * - largest band step (MHz)
-     - 44.2
-     - 55.3
-     - 48.3
-     - 39.3
-   * - power, test mode off (mW)
-     - 12.49
-     - 7.45
-     - 10.82
-     - 14.81
-   * - tank swing (mVpp differential)
-     - 2298
-     - 1809
-     - 2178
-     - 2407
-   * - tail current (mA) and loop gain
-     - 4.21, 3.13
-     - 2.19, 2.57
-     - 4.22, 2.62
-     - 4.45, 3.55
-   * - ladder taps VB1, VB2, VB3 (V)
-     - 0.226, 0.869, 1.139
-     - 0.347, 0.981, 1.246
-     - 0.050, 0.691, 0.960
-     - 0.338, 0.980, 1.249
-   * - ladder noise at 1 MHz, mean and VB1, VB2, VB3 alone (nV/sqrt(Hz))
-     - 17; 29, 23, 32
-     - 15; 27, 20, 29
-     - 22; 37, 29, 41
-     - 14; 24, 18, 26
-   * - ladder current (uA) and start from EN (ns)
-     - 939, 348
-     - 851, 438
-     - 774, 466
-     - 1117, 262
-   * - model amplitude (V peak differential) and tank resistance (ohm)
-     - 1.19, 213
-     - 0.95, 213
-     - 1.17, 216
-     - 1.24, 217
-   * - model noise factor, Leeson part and frequency-noise part at 0.9 V (dBc/Hz)
-     - 7.2, -120.6, -113.5
-     - 5.3, -120.9, -114.7
-     - 6.9, -119.8, -111.2
-     - 7.5, -120.9, -115.1
-   * - model phase noise at 0.4, 0.9 and 1.4 V (dBc/Hz)
-     - -105.7, -112.7, -112.5
-     - -105.1, -113.8, -112.6
-     - -103.8, -110.6, -110.3
-     - -107.5, -114.1, -114.1
-   * - model against transistors at 0.4, 0.9 and 1.4 V (%)
-     - -0.09, -0.04, -0.06
-     - -0.39, -0.33, -0.18
-     - -0.11, -0.11, -0.12
-     - +0.01, +0.15, +0.11
+.. include:: further.rst
 
 The frozen rows trim each process at 27 C and 1.8 V and hold that code at the corner. The
 lowest frequency is missed at ss_cold and ff_cold (2.4023 and 2.4062 GHz, above 2.400). The
