@@ -16,7 +16,7 @@ CROSSINGS = [
     ("ss_passive_low", "ss", 1.62, 125, "low", "slow devices, fast passives, hot at low supply"),
     ("ff_passive_high", "ff", 1.98, -40, "high", "fast devices, slow passives, cold at high supply"),
 ]
-BENCHES = ["bias", "ladder", "core", "bank", "buffer", "prescaler", "normal"]
+BENCHES = ["bias", "ladder", "core", "bank", "buffer", "prescaler", "normal", "startup", "enable"]
 FIGURE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+|nan|inf)")
 
 
