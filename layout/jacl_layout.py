@@ -515,7 +515,7 @@ def pair_plan(units, ratio):
     return side, columns, rows, width
 
 
-def varactor_side(cell, x0, units, ratio, channel):
+def varactor_side(cell, x0, tap, units, ratio, channel):
     """Cap, gate resistor and units of one pair on the TP side (y > 0), left edge at x0.
 
     Channel is the pair's (tap wire, control wire) x ranges to the left. Returns the top of
@@ -536,7 +536,7 @@ def varactor_side(cell, x0, units, ratio, channel):
     # stack to metal 4 keeps the capm clearance that Magic asks of unrelated metal 3.
     centre = capm[3] + MIM_CLEAR + 0.46
     body = x0 + 1.0 + 2.08
-    control, gate = poly_resistor(cell, body, centre, GATE_RESISTOR_W, GENERATOR.GATE_RESISTOR_L)
+    control, gate = poly_resistor(cell, body, centre, GATE_RESISTOR_W, GENERATOR.GATE_RESISTOR_L[tap])
     if not (capm[0] <= gate[0] and gate[2] <= capm[2]):
         raise ValueError("gate resistor head is not over its cap")
     via_stack(cell, *gate, MET1, MET4)
@@ -583,7 +583,7 @@ def jacl_varactor(library):
         x = lefts[-1] + pair_plan(units, ratio)[3] + 1.6
     right = x - 1.6 + inner
 
-    sides = [varactor_side(half, left, units, ratio, channel)
+    sides = [varactor_side(half, left, tap, units, ratio, channel)
              for left, channel, (tap, units, ratio, reason) in zip(lefts, channels, GENERATOR.PAIRS)]
 
     # TANK PLATE

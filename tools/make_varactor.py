@@ -9,7 +9,11 @@ from pathlib import Path
 UNIT_W, UNIT_L, UNIT_NF = 20.0, 0.5, 8      # Q of 54 at 0.25 V gate to well, 38 at 0.5 V
 UNIT_CMAX = 88e-15                          # largest C of one unit, in accumulation
 MIM_DENSITY = 2.0e-15                       # F/um2 of cap_mim_m3_1
-GATE_RESISTOR_L = 3.32                      # res_high_po w=0.35, 4 kohm
+# Rb lengths of res_high_po w=0.35 (4.3 and 1.55 kohm). Pair 1 carries three times the others'
+# Cc + Cv, so its shorter Rb keeps every pair's Rb (Cc + Cv) near 10 ns and the pairs follow a
+# control step together. With equal Rb, pair 1 lagged at 25 ns against pairs that pull the
+# other way at 0.4 V.
+GATE_RESISTOR_L = {1: 0.8, 2: 3.32, 3: 3.32}
 
 # tap, units per side, coupling over the pair's largest C, reason
 PAIRS = [
@@ -41,7 +45,7 @@ def netlist():
         for tank, label in (("TP", "P"), ("TN", "N")):
             gate = f"G{label}{tap}"
             lines.append(f"XC{label}{tap} {gate} {tank} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}")
-            lines.append(f"XR{label}{tap} {gate} VCTRL VSS sky130_fd_pr__res_high_po w=0.35 l={GATE_RESISTOR_L:g}")
+            lines.append(f"XR{label}{tap} {gate} VCTRL VSS sky130_fd_pr__res_high_po w=0.35 l={GATE_RESISTOR_L[tap]:g}")
             lines += [unit_line(f"XV{label}{tap}_{index}", gate, f"VB{tap}") for index in range(units)]
     lines.append(".ends jacl_varactor")
     return "\n".join(lines) + "\n"
