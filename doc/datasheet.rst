@@ -3,7 +3,7 @@ JACL datasheet
 
 JACL is a 2.4 GHz LC VCO with a linearised tuning gain. A complementary lvt core with a
 PMOS tail drives a 1.97 nH lumped coil of Q = 8. Three pfet_01v8 varactor pairs hang on the
-tank through MIM coupling caps, with their gates on VCTRL through 4 kohm and their tied
+tank through MIM coupling caps, with their gates on VCTRL through res_high_po and their tied
 source, drain and n-well on the taps of jacl_ladder (0.225, 0.869 and 1.139 V at 27 C, each
 falling 1.77 mV/K with the varactor's accumulation knee). The knees of the pairs fall at the
 bottom, the middle and the top of the 0.4 to 1.4 V control range at every temperature, and
@@ -42,7 +42,7 @@ Ports
      - in
      - 0.4 to 1.4 V working, 0 to 1.45 V allowed
      - varactor gates through a transmission gate (200 ohm at most) and res_high_po, about
-       19 pF behind 0.7 kohm, no DC load. Disconnected for about 250 to 360 ns after EN.
+       19.4 pF behind 0.45 kohm, no DC load. Disconnected for about 250 to 360 ns after EN.
        Frequency falls as VCTRL rises
    * - B2 B1 B0
      - in
@@ -117,7 +117,7 @@ The band is trimmed once on the tester, at the operating temperature of the part
 test path. Each measurement is one frame of the counter.
 
 1. Apply VDD, hold RST_N low, and set EN high with VCTRL at 0.9 V from a source of at most
-   1 kohm. The control input is about 19 pF behind 0.7 kohm, so allow at least 1 us before the
+   1 kohm. The control input is about 19.4 pF behind 0.45 kohm, so allow at least 1 us before the
    first measurement.
 2. Set the band code B2..B0 to 0 and raise TEST. The prescaler starts, and the counter is held in
    reset until RST_N is high.

@@ -607,13 +607,52 @@ margin at ff_cold and the VB1 loop 66 degrees at ss_hot (ladder bench, bypass st
 res_high_po of about 0.3 kohm on VB1 and 0.65 kohm on VB3 in series with each switch puts a zero
 near the crossover. Both states now hold at least 73 degrees at the four corners.
 
-Kvco dip after a control step still above 5 %
----------------------------------------------
+Kvco dip after a control step set by the control input's pole
+--------------------------------------------------------------
 
-With the tap filters in, the VCTRL step bench gives a dip of 17.3 % at 0.4 V and 12.0 % at
-1.4 V at tt (23.1 % and 11.8 % with the 5 kohm feed), and 12.5 % and 9.7 % at ff_cold. A
-scratch copy of the tt step run with the inner nodes saved shows two known parts. VCTRL itself
-settles with about 28 ns (the fixture's 1 kohm and the gates' Cc and Cv through Rb and the
-control gate), so it is still 3.5 % short 100 ns after the step. VB1 follows the step by about
-4 % through Cv, as sized. The rest, about 10 % at 0.4 V and 4 % at 1.4 V, has not been traced,
-and the dip is not mended.
+With the tap filters in, the VCTRL step bench gave a dip of 17.3 % at 0.4 V and 12.0 % at
+1.4 V at tt, and 12.5 % and 9.7 % at ff_cold, against 5 %. The wells follow the step through
+Cv by only 3 to 4 %, as sized. Scratch runs at tt with every well held by an ideal 10 nF still
+read 14.7 % and 8.8 %, so most of the dip was the gates' lag. Pair 1's gates charged through
+Rb with about 23 ns, three times slower than pairs 2 and 3, and at 0.4 V pairs 2 and 3 pull
+against pair 1, so its lag counted 1.7 times.
+
+These causes were ruled out in the same scratch runs:
+
+- The tank's start-up disturbance on the wells, which relaxes through the tap filters. A step
+  at 849 ns instead of 249 ns after the start gave the same change within 0.06 MHz.
+- GTAIL, which moved by less than 0.01 mV. The amplitude fell by 9 mV of 1.19 V and follows
+  the gates.
+- The hold switch and the ladder's loops. VCI stayed within 0.06 mV of VCTRL, and VL1, VM2
+  and VL3 within 0.02 mV.
+
+Pair 1's Rb is now 1.55 kohm (res_high_po, l = 0.8 um), so every pair's Rb (Cc + Cv) is near
+8 to 10 ns. The dip fell to 8.4 % and 9.3 % at tt, and the lower Rb brought the phase noise
+at ss_hot from -113.7 to -114.2 dBc/Hz. What remains is one pole of about 31 ns, the bench's
+1 kohm source and the gates' Rb into about 19.4 pF, plus the wells' share. The row needs that
+pole under about 24 ns, which the source and the hold switch alone nearly use up, so it stays
+in signoff/pending. The three attempts are in doc/attempts (vctrl_step_dip).
+
+Bias start slow at 1.62 V with fast passives and hot
+-----------------------------------------------------
+
+jacl_bias takes about 83 ns from EN to 90 % of its tail current at ss devices, res and cap
+low, 125 C and 1.62 V, against 50 ns. Scratch copies of the bias bench's EN case at that
+crossing, with the tail gate filter and its drive in place, show the current at 75 % within
+30 ns and then a creep of NB from 0.82 to 0.87 V over about 150 ns. The same crossing at 1.8 V
+starts in 28.9 ns, so the creep is a headroom effect:
+
+- VCN, the NMOS cascode gate, sits at 1.44 V, 0.18 V under VDD, because XMnvn (w = 1 um,
+  l = 4 um) needs a large gate voltage for its 12.5 uA at ss and 125 C. XMpvn is then in
+  triode, and VCN follows PB instead of a current.
+- VCP overshoots to 0.36 to 0.41 V after the kick ends (0.29 V settled), which leaves the
+  PMOS mirrors at the edge of triode while NB creeps.
+
+Four scratch changes were tried at the crossing. Doubling the VCP branch gave 61 ns, and
+four times gave 63 ns. Doubling every PMOS mirror and cascode gave 94 ns, because the larger
+gates slowed the start. A stronger VCN diode (w = 2 um, l = 2 um) gave 67 ns, but it lowered
+VCN by about 0.3 V and raised the reference's settled current from 171 to 252 uA at the
+crossing and from 102 to 197 uA at ss_hot, so it moves the NMOS side of the reference off its
+operating point and is not a fix. Mending the creep means re-centring the reference's
+cascode biases for 1.62 V at every corner and re-running the core and the trim on the new
+tail, which has not been done. crossing_bias_startup stays in signoff/pending.

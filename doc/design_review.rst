@@ -198,7 +198,7 @@ by hand.
      - VCTRL drives six gates of Cc + Cv behind Rb, which the loop filter's last capacitor must
        count.
      - medium
-     - The port table gives the load (about 19 pF behind 0.7 kohm). The benches wait 200 ns
+     - The port table gives the load (about 19.4 pF behind 0.45 kohm). The benches wait 200 ns
        after start and 120 ns after each step.
      - settling check of every whole-circuit bench
    * - 23
@@ -318,7 +318,10 @@ simulation.
        doubled, resistors halved) keeps every time constant and lowers its noise by 3 dB, to
        about -106.6 dBc/Hz in all, for about 14.2 mW at tt against 16 mW.
      - high
-     - Not made yet. The row stands in signoff/pending with this fix named.
+     - Not taken. It buys 3 dB on an estimate that missed the tail term, for most of the power
+       margin. Filters on each tap pin and on the tail gate (rows 37 and 39) cut the taps and
+       the tail far more, and the ladder's current fell instead. The model bench gives
+       -114.2 dBc/Hz at ss_hot.
      - phase_noise; power; the ladder rows at every corner
    * - 34
      - The changed ladder had not been run at the crossings, where the first ladder's VB1 margin
@@ -388,6 +391,9 @@ models and the recorded figures and ran no simulation. Rows 42 to 49 are that re
        59, 25 and 29 pF (near 25 Cv), bypassed by a switch until about 600 ns after EN. The
        taps' own noise at 1 MHz at ss_hot fell from 37, 29 and 41 to 1.4, 2.7 and 2.8
        nV/sqrt(Hz), and the ladder's current could fall from 939 to 877 uA at tt.
+       The VCTRL step row is still missed (8.4 % and 9.3 % at tt): the wells take 3 to 4 %, and
+       the rest is the control input's own pole (doc/attempts, vctrl_step_dip). Pair 1's Rb
+       was cut to 1.55 kohm so that the pairs follow a step together.
      - phase_noise (the tap terms); vctrl_step; ladder_startup
    * - 40
      - Supply pushing of about -33 MHz/V on a supply shared with the logic turns 1 mV of
