@@ -223,6 +223,17 @@ pair 1 at the bottom of the range, and most of that comes from the ladder's refe
 
 .. image:: phase_noise.png
 
+Supply pushing
+--------------
+
+The core, the ladder's reference and the logic share VDD. The normal bench at tt, code 4 and
+0.9 V reads 2.4432 GHz at 1.62 V, 2.4342 GHz at 1.8 V and 2.4254 GHz at 1.98 V, a pushing of
+-49.4 MHz/V (whole circuit with the core, varactor and bank extracted, ``signoff sim
+signoff/jacl.toml normal --corner tt --at vdd=1.62,1.8,1.98`` on commit d19ee16). Noise on VDD
+at an offset fm gives (Kpush vn / fm)^2 / 2 of phase noise, so VDD must carry less than about
+45 nV/sqrt(Hz) at 1 MHz to keep its term 10 dB under -106 dBc/Hz, and 1 mV of ripple at 1 MHz
+gives sidebands near -32 dBc. A separate, filtered analog supply is the integrator's choice.
+
 Test path and counter
 ---------------------
 

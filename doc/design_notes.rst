@@ -640,7 +640,9 @@ jacl_bias takes about 83 ns from EN to 90 % of its tail current at ss devices, r
 low, 125 C and 1.62 V, against 50 ns. Scratch copies of the bias bench's EN case at that
 crossing, with the tail gate filter and its drive in place, show the current at 75 % within
 30 ns and then a creep of NB from 0.82 to 0.87 V over about 150 ns. The same crossing at 1.8 V
-starts in 28.9 ns, so the creep is a headroom effect:
+starts in 28.9 ns, so the creep is a headroom effect. The supply-ramp case at ff devices with
+res and cap low, 125 C and 1.62 V creeps the same way (76.5 ns), with VCP at 0.58 V against
+0.43 V settled when the replica drive lets go:
 
 - VCN, the NMOS cascode gate, sits at 1.44 V, 0.18 V under VDD, because XMnvn (w = 1 um,
   l = 4 um) needs a large gate voltage for its 12.5 uA at ss and 125 C. XMpvn is then in

@@ -399,8 +399,8 @@ models and the recorded figures and ran no simulation. Rows 42 to 49 are that re
      - Supply pushing of about -33 MHz/V on a supply shared with the logic turns 1 mV of
        ripple at 1 MHz into a spur near -36 dBc.
      - medium
-     - The normal bench at tt, code 4 and 0.9 V reads 2.4410 GHz at 1.62 V and 2.4228 GHz at
-       1.98 V, -50.6 MHz/V. The supply noise must stay below about 44 nV/sqrt(Hz) at 1 MHz
+     - The normal bench at tt, code 4 and 0.9 V reads 2.4432 GHz at 1.62 V and 2.4254 GHz at
+       1.98 V, -49.4 MHz/V. The supply noise must stay below about 45 nV/sqrt(Hz) at 1 MHz
        to keep its term 10 dB under -106 dBc/Hz, and 1 mV of ripple at 1 MHz gives a spur near
        -32 dBc (datasheet). A separate analog supply is the integrator's choice.
      - the normal bench at 1.62 and 1.98 V (datasheet)

@@ -47,6 +47,10 @@ what is still missed.
 <!-- results: written by tools/datasheet_table.py from a sign-off run's values.csv -->
 <!-- end of results -->
 
+The frequency moves -49.4 MHz/V with VDD at tt (normal bench at 1.62 and 1.98 V, whole
+circuit with the drawn blocks extracted, commit d19ee16), so VDD must carry less than about
+45 nV/sqrt(Hz) at 1 MHz to keep its phase-noise term 10 dB under the limit.
+
 ## Use
 
 On a fresh machine with the tools below, from the project's root:
