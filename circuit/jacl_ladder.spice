@@ -296,7 +296,7 @@ XMrnp RUN HD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XMrnn RUN HD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMrbp RUNB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrbn RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRtf EN TF VSS sky130_fd_pr__res_high_po w=0.35 l=265  $ about 600 ns to the threshold
+XRtf EN TF VSS sky130_fd_pr__res_high_po w=0.35 l=345  $ about 700 ns to the threshold
 XCtf TF VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 XMtfr TF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtfp FD TF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -658,3 +658,16 @@ crossing and from 102 to 197 uA at ss_hot, so it moves the NMOS side of the refe
 operating point and is not a fix. Mending the creep means re-centring the reference's
 cascode biases for 1.62 V at every corner and re-running the core and the trim on the new
 tail, which has not been done. crossing_bias_startup stays in signoff/pending.
+
+Taps slow to settle after a supply ramp when hot
+------------------------------------------------
+
+With EN tied high while VDD ramps in 100 ns, the ladder bench's taps took 1290 ns to reach
+1 % at ss_hot and 6.2 us at ss devices, res and cap low, 125 C and 1.62 V, against 300 to
+660 ns from EN. In the ramp case the VB1 loop overshoots to about 200 mV around 300 ns, and
+the filter bypass opened at 518 ns at the crossing with VB1 still 1.9 mV above the loop's
+output. VB1 sits near 50 mV when hot, so 1 % is 0.5 mV, and the rest decayed through the
+100 kohm pin filter and CB over about 5 us. The bypass timer's resistor is now 345 um long
+instead of 265 um, which opens the bypass about 700 ns after EN at tt and 980 ns at ss_hot.
+The ramp case then settles in 709 ns at ss_hot and 461 ns at the crossing, and the EN case
+is unchanged (ladder bench, ``signoff sim signoff/jacl.toml ladder`` and the crossing run).

@@ -388,7 +388,7 @@ models and the recorded figures and ran no simulation. Rows 42 to 49 are that re
        well then couples to VCTRL through Cv, so Kvco dips above the filter's corner.
      - high
      - Row 33 is not taken. Each tap pin has 100 kohm of res_high_po and a MIM bypass of about
-       59, 25 and 29 pF (near 25 Cv), bypassed by a switch until about 600 ns after EN. The
+       59, 25 and 29 pF (near 25 Cv), bypassed by a switch until about 700 ns after EN at tt. The
        taps' own noise at 1 MHz at ss_hot fell from 37, 29 and 41 to 1.4, 2.7 and 2.8
        nV/sqrt(Hz), and the ladder's current could fall from 939 to 877 uA at tt.
        The VCTRL step row is still missed (8.4 % and 9.3 % at tt): the wells take 3 to 4 %, and
@@ -438,7 +438,7 @@ models and the recorded figures and ran no simulation. Rows 42 to 49 are that re
        place.
      - high
      - VCI is released by a first timer (about 250 ns at tt) and the filter bypass opened by a
-       second (about 530 ns at tt, 740 ns at ss_hot), after the loops have taken the gates' step.
+       second (about 700 ns at tt, 980 ns at ss_hot), after the loops have taken the gates' step.
        The VB2 divider runs four copies of each resistor at all times. ladder_startup reads
        302 to 659 ns.
      - ladder_startup; oxide_at_enable

@@ -18,6 +18,7 @@ CROSSINGS = [
 ]
 BENCHES = ["bias", "ladder", "core", "bank", "buffer", "prescaler", "normal", "startup", "enable"]
 FIGURE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+|nan|inf)")
+LOGGED = re.compile(r"^ *([a-z][a-z0-9_]*) ?= ?([-+0-9.eE]+|nan|inf) *$", re.M)
 
 
 def configuration(crossing, folder):
@@ -32,6 +33,17 @@ def configuration(crossing, folder):
     return path
 
 
+def logged(config, bench, corner):
+    """Every figure line of the bench's own log, because signoff's summary line stops at 30."""
+    folder = ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}" / "spec" / bench / corner
+    figures = {}
+    for name in ("run.log", "command.log"):
+        path = folder / name
+        if path.exists():
+            figures.update(LOGGED.findall(path.read_text()))
+    return figures
+
+
 def run(job):
     crossing, bench, config = job
     done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench,
@@ -40,6 +52,9 @@ def run(job):
     lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} ")]
     text = lines[0].split(":", 1)[1].strip() if lines else (done.stdout + done.stderr).strip()[-300:]
     figures = dict(FIGURE.findall(text))
+    if figures:
+        figures.update({name: value for name, value in logged(config, bench, crossing[0]).items()
+                        if name not in figures})
     missed = [line.split(",")[0].replace("row ", "") for line in done.stdout.splitlines()
               if line.startswith("row ") and ", missed" in line]
     ran = bool(figures) and not text.startswith("the command")
