@@ -10,13 +10,17 @@ into ``build/layout``, extracts them and folds their fingers into ``build/merged
 ``signoff/jacl_varactor.toml`` and ``signoff/jacl_bank.toml``. The run fails on SIGNOFF
 FAIL. SIGNOFF OPEN, where every failure stands in ``signoff/pending``, passes.
 
-The sign-off run holds 9 trim runs (four corners and five mismatch samples at tt, the samples
-on the working range only), three frozen-trim runs, four each of the normal, enable,
-test-mode, core, model, bias, ladder, bank, buffer and prescaler benches, one start-up run at
-ss_cold, one test-path run at tt, the counter bench and the OpenROAD flow once each, and the
-planted faults: four core runs, one counter run and four model runs. The trim and frozen benches are the long pole. Each steps the eight codes in one
-transient of about 1 us and then starts every control level in a transient of its own
-(eight levels for trim, six for frozen), four at a time, all at a 10 ps step.
+The sign-off run holds 10 trim runs (four corners, ff_cold at 125 C for the fast hot oxide
+row, and five mismatch samples at tt, the samples on the working range only), three
+frozen-trim runs, four each of the normal, enable, test-mode, core, model, VCTRL-step, bias,
+ladder, bank, buffer and prescaler benches, one start-up run at ss_cold, one test-path run at
+tt, the counter bench and the OpenROAD flow once each, and the planted faults: the core bench
+at its corners, the counter bench, one normal run at tt and one model run at ss_hot. Each
+command bench (trim, frozen, model, VCTRL step and start-up) runs its own transients four at
+a time, all at a 10 ps step. Four benches run side by side at tt took 26 CPU minutes for
+trim, 7.3 for the test path, 6.0 for enable and 5.7 for the VCTRL step (user time of each
+``signoff sim``), and one trim control level alone takes 64 s. signoff starts the runs
+in the order of the rows, so the longest project rows come first in ``signoff/jacl.toml``.
 
 Wall time on 8 cores:
 
@@ -49,9 +53,22 @@ Wall time on 8 cores:
        exit 0)
      - 31.3 min (1877 s)
 
-The last two runs of the same circuits took 29.9 and 31.3 minutes, so CI is at the 30 minute
-aim and over it in one of them. In the slower run the spec check of jacl took 26.5 minutes and
-its faults 2.8 minutes. The trim and frozen benches and the four model runs of the planted
-model fault are the largest parts, and the time has not been cut yet. The
-build, the tests and the sign-off of the three drawn blocks took the rest. ``doc/design_notes.rst`` ("Trim and frozen runs too long for CI") gives the
-changes.
+   * - the same on 47abde3, with the filtered tail and taps, the control hold, the model's tail
+       term, the VCTRL-step and enable benches and the fast hot oxide row (SIGNOFF OPEN for jacl
+       with its four planted faults caught, SIGNOFF PASS for the three drawn blocks, exit 0)
+     - 47.0 min (2822 s)
+   * - the same on 279a267, whose change to 47abde3 is the order of the project rows and the
+       pending list's text (the same verdicts, and a values.csv with the same figures)
+     - 44.8 min (2686 s)
+
+CI now takes about 45 minutes, over the 35 minute aim, and that figure stands in
+``signoff/pending``. In the last run the spec check of jacl took 41.4 minutes and its faults
+2.5 minutes, and the build, the tests and the drawn blocks the rest. The machine was busy
+until about 37 minutes into the spec check, with up to eight runs of signoff at once and four
+transients inside each command bench. The trim runs (10), the frozen runs (3) and the enable,
+model and VCTRL-step benches at four corners are most of the work. Moving the test path and
+the other long project rows to the front saved about 2 minutes. A shorter start wait in the
+trim windows (150 ns instead of 225 ns) would cut about a fifth of the trim and frozen work,
+but at tt, ss_cold and ss_hot it moved every frequency up by 0.1 to 0.3 MHz and the Kvco ratio
+by +0.003 to +0.006, so it was not taken (doc/design_notes.rst, "Trim and frozen runs too long
+for CI").

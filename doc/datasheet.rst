@@ -15,7 +15,7 @@ the varactor array and the bank are drawn (doc/layout.rst).
 
 The tail's gate is filtered at about 16 kHz (200 kohm and a 50 pF MOS capacitor in jacl_bias)
 and each tap pin at about 27 kHz (100 kohm and 25 to 59 pF of MIM in jacl_ladder), so that
-neither the bias reference nor the ladder reaches the frequency at 1 MHz. A replica of the
+little of the bias reference's and the ladder's noise at 1 MHz reaches the frequency. A replica of the
 tail diode drives the tail gate for the first tens of ns after EN, and switches across the
 tap filters stay closed until the ladder's loops have settled.
 
@@ -36,13 +36,13 @@ Ports
    * - EN
      - in
      - CMOS
-     - enables bias, core, ladder and buffer. The tank is at full swing within about 50 ns,
-       and VCTRL reaches the varactor gates 250 to 360 ns after EN
+     - enables bias, core, ladder and buffer. The tank reaches 90 % of its swing within about 22 ns,
+       and VCTRL reaches the varactor gates 180 to 340 ns after EN
    * - VCTRL
      - in
      - 0.4 to 1.4 V working, 0 to 1.45 V allowed
      - varactor gates through a transmission gate (200 ohm at most) and res_high_po, about
-       19.4 pF behind 0.45 kohm, no DC load. Disconnected for about 250 to 360 ns after EN.
+       19.4 pF behind 0.45 kohm, no DC load. Disconnected for about 180 to 340 ns after EN.
        Frequency falls as VCTRL rises
    * - B2 B1 B0
      - in
@@ -167,12 +167,10 @@ edge. The flow constrains them to settle within 12.5 ns of it.
 Characteristics
 ---------------
 
-Every figure below comes from one ``.ci/run`` of commit d30808b in a clean clone with an
-empty HOME (``signoff run signoff/jacl.toml``, 8 cores, 1685 s). Its faults check failed on
-one planted fault, whose copy of the project could not find the counter's co-simulation,
-which b4c30fd mended (doc/ci.rst). The ``.ci/run`` of 03fc8ad then gave the same values.csv,
-with every check passing or open (SIGNOFF OPEN, 1792 s). The source column says what each
-figure is made from:
+Every figure below comes from one ``.ci/run`` of commit 279a267 in a clean clone with an
+empty HOME (``make check``, 8 cores, 2686 s). It gave SIGNOFF OPEN for jacl, with its four
+planted faults caught, and SIGNOFF PASS for the drawn core, varactor array and bank. The source
+column says what each figure is made from:
 
 - extracted: the whole circuit on transistors, with the core, the varactor array and the bank
   from their Magic extraction and the other blocks from their schematics with estimated wire
@@ -182,8 +180,10 @@ figure is made from:
 - logic bench and routed logic: the counter in Icarus, and its routed netlist in OpenROAD at
   the slow and fast Liberty corners
 
-The mismatch row gives the five fixed-seed samples at tt. The rows frozen_fmin,
-oxide_at_enable and phase_noise miss their limits and stand in signoff/pending.
+The mismatch row gives the five fixed-seed samples at tt. The rows marked pending,
+frozen_fmin and vctrl_step_dip, miss their limits and stand in signoff/pending, each with
+three recorded attempts (doc/attempts). The stretch row kvco_ratio_stretch is missed at tt
+(1.313 against 1.3) and gates nothing.
 
 .. include:: characteristics.rst
 
@@ -193,19 +193,23 @@ generator from the benches' logs):
 .. include:: further.rst
 
 The frozen rows trim each process at 27 C and 1.8 V and hold that code at the corner. The
-lowest frequency is missed at ss_cold and ff_cold (2.4023 and 2.4062 GHz, above 2.400). The
+lowest frequency is missed at ss_cold and ff_cold (2.4001 and 2.4049 GHz, above 2.400). The
 highest frequency holds at ss_hot by 4 MHz. Three attempts on these rows are recorded in
 ``doc/attempts``.
 
 Start-up
 --------
 
-The tank reaches 90 % of its final amplitude 51.7 ns after EN at ss_cold (extracted, same
-run). The core reaches full swing within about 50 ns, long before the ladder taps are up, so
-the ladder holds the varactor gates at VSS and connects them to VCTRL only after its start
-timer (about 250 ns at tt and 360 ns at ss_hot). The enable bench starts the whole circuit from
-EN with VCTRL at 1.45 V and code 0, and the largest varactor gate-to-well voltage is 1.46 V at
-ss_cold, 1.67 V at tt, 1.58 V at ff_cold and 1.81 V at ss_hot.
+The tank reaches 90 % of its final amplitude 21.7 ns after EN at ss_cold (extracted, same
+run), with the tail gate driven by the bias's replica until the reference is up. The ladder
+holds the varactor gates at VSS until its first timer (250 ns at tt, 340 ns at ss_hot) and
+then connects them to VCTRL. Its tap filters stay bypassed until its second timer (510 to
+980 ns at the corners), and every tap is within 1 % of its value 300 to 680 ns after EN
+(ladder bench). The enable bench starts the whole circuit from EN with VCTRL at 1.45 V and
+code 0, and the largest varactor gate-to-well voltage is 1.47 V at ss_cold, 1.68 V at tt,
+1.59 V at ff_cold and 1.81 V at ss_hot, against 1.98 V. With EN tied high while VDD ramps in
+100 ns, the taps are within 1 % after 230 to 710 ns at the corners (ladder bench,
+ramp_settle_ns).
 
 .. image:: startup.png
 
@@ -213,13 +217,16 @@ Phase noise
 -----------
 
 The phase noise is a model estimate, because ngspice has no periodic noise analysis. It is
-Leeson's equation with the noise factor, Reff and the amplitude from ``.noise`` and the
-driven core runs, plus the frequency noise of the ladder, the tap reference and every Rb
-through each pair's Kvco, from one ``.noise`` run of the ladder with the array
-(doc/design_notes.rst gives what is assumed). The limit is held at ss_hot, where the estimate
-is -103.8 dBc/Hz at 0.4 V, -110.6 at 0.9 V and -110.3 at 1.4 V against -106. The core's
-Leeson part is about -120 dBc/Hz. Each tap's own noise sets the rest, most of all VB1 through
-pair 1 at the bottom of the range, and most of that comes from the ladder's reference current.
+Leeson's equation, with the noise factor, Reff and the amplitude from ``.noise`` and the
+driven core runs, plus the frequency noise that reaches the varactors at the offset: each
+tap and the tap reference, the gate resistors, and the tail current through the varactors'
+AM-to-FM conversion (measured with two whole-circuit transients a level). Further figures
+above give each term at every corner, and doc/design_notes.rst says which parts come from
+``.noise``, which from transients and which are assumed. The limit is held at ss_hot, where the
+estimate is -114.2 dBc/Hz at 0.4 V, -115.6 at 0.9 V and -116.8 at 1.4 V, against -106 (and
+the stretch goal of -112). The tail term (-116.9 dBc/Hz at 0.4 V) and Leeson's part (-119.5)
+lead, and the taps and Rb together stay near -122. The highest sum at any corner is
+-110.2 dBc/Hz at ff_cold and 0.4 V, where the tail and its AM-to-FM gain are largest.
 
 .. image:: phase_noise.png
 
@@ -238,7 +245,7 @@ Test path and counter
 ---------------------
 
 - The counter's self-checking bench (Icarus, RTL) reads every code at 0.9 V and the two ends
-  of the trimmed band at the model's tt frequencies within 0.56 counts, with no failed check.
+  of the trimmed band at the model's tt frequencies within 0.88 counts, with no failed check.
   It covers CLK_REF stopped between measurements, TEST raised before EN, and RST_N and TEST
   low in the middle of the gate.
 - The reset test gives no unknown output on the RTL or on the Yosys netlist of
@@ -248,33 +255,43 @@ Test path and counter
   1.95 V, -40 C) Liberty, with a 5 % derate. No Liberty covers 1.62 V, 1.98 V or 125 C.
 - The whole test path runs once on transistors at tt, with the counter's netlist in Icarus
   under d_cosim and CLK_REF at 1 GHz to keep the gate at 1.024 us. It read 155 counts against
-  155.5.
+  155.51.
 
 Crossings
 ---------
 
 Each block's shortest bench was also run at the crossings of the specification's ranges
-(doc/crossings.rst, ``make crossings`` on commit b4c30fd). Every block works there.
-jacl_bias takes 83 ns to start at ss devices with res and cap low, 125 C and 1.62 V, against
-the 50 ns that bias_startup holds at the corners. The normal bench draws 16.1 mW at ff devices,
-125 C and 1.62 V, where no limit applies because power is held at tt. The ladder's smallest
-loop margin there is 64.8 deg (VB1, ss devices with res and cap low).
+(doc/crossings.rst, ``make crossings`` on commit 279a267, with the core, varactor and bank
+extracted and the other blocks from their schematics). Every block works there. jacl_bias
+takes 82.9 ns to start at ss devices with res and cap low, 125 C and 1.62 V, and 76.5 ns after
+a supply ramp at ff devices with res and cap low, 125 C and 1.62 V, against the 50 ns that
+bias_startup holds at the corners (pending). The normal bench draws 16.0 mW at ff devices,
+125 C and 1.62 V, where no limit applies because power is held at tt. The tank reaches 90 %
+of its swing within 22.9 ns at every crossing, and the largest varactor oxide from EN is
+1.89 V (ss devices, res and cap low, 125 C, 1.62 V). The ladder's taps are within 1 % 410 to
+540 ns after EN and 350 to 460 ns after a supply ramp, and its smallest loop margin is
+66.4 deg (VB1, 125 C and 1.62 V).
 
 Limitations
 -----------
 
-- The phase-noise estimate misses -106 dBc/Hz by 2.2 dB at 0.4 V control at ss_hot, where
-  pair 1 carries about -190 MHz/V and VB1 37 nV/sqrt(Hz) of its own noise at 1 MHz.
+- Kvco 100 ns after a 100 mV control step is 7.5 to 11.8 % short of its settled value with a
+  1 kohm source (vctrl_step, pending). The wells' share through the tap filters is 3 to 4 %
+  and lasts a few microseconds. The rest is the control input's own pole, about 19.4 pF
+  behind the source, the hold switch and 0.45 kohm of Rb, which the loop filter's last
+  capacitor must count.
 - A code trimmed once at 27 C does not cover the band at the cold corners. A frozen code
   falls about 0.44 MHz/K at ss, and together with a room trim that can sit half a band step
   off 2.442 GHz, that is more than the tuning range holds. The trim must be repeated at the
   operating temperature.
-- With VCTRL high at EN the varactor oxide passes 1.98 V for a few hundred nanoseconds. The synthesizer
-  should hold VCTRL low for the first microsecond after EN, a case that has not been
-  simulated.
-- jacl_bias starts in 83 ns at the slow-devices, fast-passives crossing (doc/crossings.rst).
-- The model reads up to 0.39 % low (ss_cold), because it leaves out the ripple of the wells
-  and gates at twice the frequency.
+- jacl_bias takes 83 ns to start at ss devices with res and cap low, 125 C and 1.62 V, and
+  77 ns after a supply ramp at ff devices with res and cap low, 125 C and 1.62 V
+  (doc/crossings.rst), against the 50 ns held at the corners.
+- The phase noise is a model estimate. The tail's noise near twice the carrier, which the
+  switching pairs turn into phase noise, is left out of it (doc/design_notes.rst).
+- The model's frequency lies within 0.28 % of the transistors' (highest at ff_cold), inside
+  the 0.5 % of model_frequency, so its tuning curves for every code stand for the
+  transistors' to about 7 MHz.
 
 Sizing tables
 -------------

@@ -314,6 +314,15 @@ codes now step in one transient rather than two, the frozen bench runs only the 
 of the working range, and the sizing tables run side by side, which took the build from
 about 2 minutes of tables to 40 s. ``.ci/run`` in a clean clone then took 26.0 minutes.
 
+With the filtered tail and taps, the control hold and their benches, CI grew to 47 minutes
+(47abde3). The test path, about 7 CPU minutes alone, started 29 minutes into the spec check,
+because signoff starts runs in the order of the rows and the project rows come after the
+locked ones. The long project rows now come first, which gave 44.8 minutes (279a267). A
+start wait of 150 ns instead of 225 ns in every trim window was tried at tt, ss_cold and
+ss_hot. It moved every control level's frequency up by 0.1 to 0.3 MHz and the Kvco ratio by
++0.003 to +0.006 (1.313 to 1.319 at tt), so the fresh starts are not settled there, and the
+wait stays at 225 ns.
+
 Varactor oxide above the limit at enable
 ----------------------------------------
 
@@ -423,14 +432,21 @@ Assumed:
   ngspice can't show because it has no periodic noise analysis
 - the 1/f corner of the core's noise stands for the corner of Leeson's 1/f^3 region. The
   tail's noise near twice the carrier, which the switching pairs turn into phase noise, is left
-  out, and only its noise near the offset is counted, through the AM-to-FM gain
+  out, and only its noise near the offset is counted, through the AM-to-FM gain. A hand bound
+  from the tail term of the noise factor in "Physical processes of phase noise in
+  differential LC oscillators" (Rael and Abidi, the section on the tail current source),
+  gamma (4/9) gm R with gamma = 1, gm at 20 times the tail's 4.2 mA and R = 212 ohm at ss_hot,
+  adds at most about 7.9 to the noise factor of 6.8 that the model bench prints there. That
+  would raise Leeson's part by about 3.4 dB and the sum at 0.4 V from -114.2 to about
+  -112.9 dBc/Hz, still under the stretch goal
 - the pairs' slopes are those of the model at its own amplitude, and the AM-to-FM gain is the
   settled one from the transients, both taken as constant over the offsets
 - the ladder and the bias share no device, so the tail's frequency noise adds to the taps' in
   power
 - VCTRL is a quiet source, because the loop filter's noise belongs to the synthesizer
 
-At ss_hot, with the trimmed code 2 (model bench, dBc/Hz at 1 MHz unless noted):
+Before the tail and tap filters, at ss_hot with the trimmed code 2 (model bench, dBc/Hz at 1 MHz
+unless noted; the present terms are in the datasheet):
 
 .. list-table::
    :header-rows: 1

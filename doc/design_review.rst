@@ -409,8 +409,8 @@ models and the recorded figures and ran no simulation. Rows 42 to 49 are that re
        (0.84 V against 0.904 V settled).
      - low
      - The start-up bench now runs a second, settled copy of the circuit, started enabled,
-       and takes the final amplitude from it (903 mV at ss_cold). t90 is 51.7 ns at ss_cold
-       on the present tail.
+       and takes the final amplitude from it (910 mV at ss_cold). t90 is 21.7 ns at ss_cold
+       on the filtered tail with its replica drive.
      - startup
    * - 42
      - A fixed 40 ns window for the tail gate's start-up drive does not wait for the

@@ -40,7 +40,16 @@ def test_markdown_rows_keep_each_corner_and_condition(run):
     text = datasheet_table.markdown(run / "jacl.toml", run / "values.csv")
     lines = text.splitlines()
     assert lines[2] == "| power (mW) | extracted | 12.49 | 9.1 |  |  | at most 16 |"
-    assert lines[3] == "| oxide_fast_hot (V) | extracted |  |  |  | 1.96 (temp=125.0) | at most 1.98 |"
+    assert lines[3] == "| oxide_fast_hot (V) | extracted |  |  |  | 1.9605 (temp=125.0) | at most 1.98 |"
+
+
+def test_pending_rows_are_marked(run, monkeypatch):
+    listed = run / "pending"
+    listed.write_text("jacl:spec:power   still above its limit\nbias_outputs   a block target\n")
+    monkeypatch.setattr(datasheet_table, "PENDING", listed)
+    lines = datasheet_table.markdown(run / "jacl.toml", run / "values.csv").splitlines()
+    assert lines[2].endswith("| at most 16 (pending) |")
+    assert lines[3].endswith("| at most 1.98 |")
 
 
 def test_readme_results_are_replaced_between_the_markers(run):

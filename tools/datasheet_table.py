@@ -16,7 +16,7 @@ SOURCES = {
     "trim": "extracted", "frozen": "extracted", "core": "extracted",
     "model": "model", "counter": "logic bench", "flow": "routed logic",
     "bias": "schematic", "prescaler": "schematic", "buffer": "schematic", "ladder": "schematic",
-    "bank": "extracted",
+    "bank": "extracted", "testpath": "extracted", "vctrl_step": "extracted",
 }
 
 
@@ -51,7 +51,7 @@ def values(path):
 
 def cell(text):
     try:
-        return f"{float(text):.4g}"
+        return f"{float(text):.5g}"
     except ValueError:
         return text
 
@@ -150,9 +150,19 @@ README_START = "<!-- results: written by tools/datasheet_table.py from a sign-of
 README_END = "<!-- end of results -->"
 
 
+PENDING = ROOT / "signoff" / "pending"
+
+
+def pending():
+    """Rows of the configuration that stand in the pending list."""
+    keys = [line.split()[0] for line in Path(PENDING).read_text().splitlines() if line.strip()]
+    return {key.split(":")[2] for key in keys if key.count(":") == 2 and key.split(":")[1] == "spec"}
+
+
 def entries(config, run):
     """(label, source, one entry a corner, limit) of every row that the run measured."""
     measured = values(run)
+    listed = pending()
     found = []
     for name, figure, limit, unit, stretch in rows(config):
         bench = figure.split(".")[0]
@@ -172,7 +182,8 @@ def entries(config, run):
         if samples:
             cells[0] = f"{cell(min(samples, key=float))} to {cell(max(samples, key=float))} over {len(samples)} samples"
         label = f"{name} ({unit})" if unit else name
-        found.append((label, SOURCES.get(bench, bench), cells, f"{limit} (stretch)" if stretch else limit))
+        note = " (stretch)" if stretch else " (pending)" if name in listed else ""
+        found.append((label, SOURCES.get(bench, bench), cells, limit + note))
     return found
 
 

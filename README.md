@@ -45,6 +45,60 @@ and routed netlist. `doc/datasheet.rst` gives further figures, and `signoff/pend
 what is still missed.
 
 <!-- results: written by tools/datasheet_table.py from a sign-off run's values.csv -->
+| row | source | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| function_typical (GHz) | extracted | 2.4342 |  |  |  | at least 2.4 and at most 2.4835 |
+| function_corners | extracted | 16 | 16 | 16 | 16 | at least 15.99 and at most 16.01 |
+| band_low (GHz) | extracted | 2.3599 | 2.3566 | 2.3764 | 2.3741 | at most 2.4 |
+| band_high (GHz) | extracted | 2.5084 | 2.5341 | 2.5351 | 2.517 | at least 2.4835 |
+| kvco_ratio | extracted | 1.3129 | 1.2079 | 1.2496 | 1.3883 | at most 1.6 |
+| kvco_ratio_mismatch | extracted | 1.2836 to 1.3173 over 5 samples |  |  |  | at most 1.6 |
+| kvco_ratio_stretch | extracted | 1.3129 |  |  |  | at most 1.3 (stretch) |
+| phase_noise (dBc/Hz) | model |  |  | -114.21 |  | at most -106 |
+| phase_noise_stretch (dBc/Hz) | model |  |  | -114.21 |  | at most -112 (stretch) |
+| startup (ns) | extracted |  | 21.69 |  |  | at most 100 |
+| buffer_swing (mV) | extracted | 1579 | 1191.2 | 1337.4 | 1754.6 | at least 400 |
+| power (mW) | extracted | 12.458 |  |  |  | at most 16 |
+| bias_startup (ns) | schematic | 9.1 | 10.9 | 16.85 | 5.75 | at most 50 |
+| squarer_stability (deg) | schematic | 109.66 | 103.51 | 116.83 | 111.45 | at least 60 |
+| squarer_startup (ns) | extracted | 8.4485 | 8.2203 | 10.844 | 7.9557 | at most 500 |
+| model_frequency (%) | model | 0.080646 | 0.10519 | 0.047081 | 0.28311 | at most 0.5 |
+| count | logic bench | 0.876 |  |  |  | at most 1 |
+| counter_bench | logic bench | 0 |  |  |  | at most 0 |
+| counter_reset | logic bench | 0 |  |  |  | at most 0 |
+| counter_routed | routed logic | 0 |  |  |  | at most 0 |
+| counter_setup (ns) | routed logic | 1.6847 |  |  |  | at least 0 |
+| counter_hold (ns) | routed logic | 0.0976 |  |  |  | at least 0 |
+| test_path (counts) | extracted | 0.50699 |  |  |  | at most 1 |
+| frozen_fmin (GHz) | extracted |  | 2.4001 | 2.3358 | 2.4049 | at most 2.4 (pending) |
+| frozen_fmax (GHz) | extracted |  | 2.5853 | 2.4877 | 2.553 | at least 2.4835 |
+| oxide_fast_hot (V) | extracted |  |  |  | 1.9537 (temp=125) | at most 1.98 |
+| vctrl_step_dip (%) | extracted | 9.3368 | 11.562 | 11.848 | 7.4589 | at most 5 (pending) |
+| oxide_at_enable (V) | extracted | 1.677 | 1.4689 | 1.8119 | 1.5909 | at most 1.98 |
+| oxide_stress (V) | extracted | 1.7663 | 1.6103 | 1.6011 | 1.9332 | at most 1.98 |
+| prescaler_alone | schematic | 16 | 16 | 16 | 16 | at least 15.99 and at most 16.01 |
+| foldback (GHz) | extracted | 2.5224 | 2.5442 | 2.5536 | 2.5304 | at least 2.4835 |
+| ladder_core_margin (deg) | schematic | 91.786 | 97.44 | 93.445 | 88.079 | at least 60 |
+| ladder_vb1_margin (deg) | schematic | 76.658 | 88.051 | 73.066 | 75.609 | at least 60 |
+| ladder_vb3_margin (deg) | schematic | 81.754 | 87.932 | 78.759 | 82.675 | at least 60 |
+| ladder_startup (ns) | schematic | 380.28 | 541.46 | 675.57 | 300.94 | at most 1000 |
+| bank_oxide (V) | extracted | 1.7807 | 1.6118 | 1.6181 | 1.9463 | at most 1.98 |
+| oxide_stress_tuning (V) | extracted | 1.6722 | 1.7767 | 1.8208 | 1.7667 | at most 1.98 |
+| buffer_rest (mV) | schematic | 537.02 | 344.93 | 396.76 | 711.73 | at least 300 |
+| core_loop_gain | extracted | 3.0807 | 2.5262 | 2.5786 | 3.4916 | at least 2.5 |
+
+Phase noise at 1 MHz by term (model estimate):
+
+| dBc/Hz at 1 MHz, at 0.4, 0.9 and 1.4 V | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Leeson | -120.2, -120.4, -120.6 | -120.4, -120.5, -120.4 | -119.5, -119.7, -119.8 | -120.5, -120.8, -121.1 |
+| tap 1 | -134.1, -141.2, -154.1 | -134.7, -147.0, -156.5 | -134.1, -141.4, -154.2 | -133.7, -140.6, -153.7 |
+| tap 2 | -146.3, -138.2, -140.7 | -150.3, -138.7, -144.7 | -149.2, -138.3, -141.1 | -144.3, -137.8, -140.0 |
+| tap 3 | -136.5, -144.4, -136.2 | -136.8, -144.9, -137.0 | -137.6, -143.8, -136.2 | -135.5, -143.7, -135.9 |
+| Rb and gates | -124.2, -128.6, -128.6 | -123.2, -128.6, -128.4 | -122.5, -126.4, -126.6 | -125.9, -130.4, -130.3 |
+| taps and Rb together | -123.6, -128.0, -127.7 | -122.8, -128.2, -127.8 | -122.1, -126.0, -126.1 | -124.7, -129.3, -128.9 |
+| tail | -113.5, -114.7, -116.8 | -117.1, -120.8, -128.4 | -116.9, -118.4, -120.9 | -110.8, -111.6, -113.2 |
+| sum | -112.3, -113.5, -115.0 | -114.7, -117.3, -119.2 | -114.2, -115.6, -116.8 | -110.2, -111.1, -112.5 |
 <!-- end of results -->
 
 The frequency moves -49.4 MHz/V with VDD at tt (normal bench at 1.62 and 1.98 V, whole
@@ -83,8 +137,8 @@ bench at one corner is `make bench BENCH=trim CORNER=ss_cold`.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for analog and logic |
-| EN | in | CMOS | enables bias, core, ladder and buffer. The tank reaches full swing within about 50 ns. The ladder holds the varactor gates at VSS until its start timer (about 250 ns at tt, 360 ns at ss_hot), then connects them to VCTRL, so the frequency follows VCTRL from then on. The tap filters are bypassed until about 700 ns after EN at tt (510 to 980 ns at the corners) |
-| VCTRL | in | 0.4 to 1.4 V working, 0 to 1.45 V allowed | varactor gates through a 160 ohm lvt transmission gate and res_high_po only, about 19.4 pF behind 0.45 kohm (each pair's Rb (Cc + Cv) near 10 ns) with no DC load, a pole that the loop filter's last capacitor must count. Frequency falls as VCTRL rises. The synthesizer must clamp VCTRL to 0 to 1.45 V, because above that the lowest-tap pair's oxide passes 1.98 V at ff devices, res and cap low, 125 C and 1.98 V, where the amplitude is largest. Each tap pin is filtered at about 27 kHz, so Kvco dips by the wells' share (3 to 4 %) for a few microseconds after a step. With a 1 kohm source, Kvco 100 ns after a step is still 8 to 10 % short (vctrl_step bench, pending). Below 0.4 V the curve folds back, but f at 0 V stays above 2.4835 GHz, so a loop that starts at 0 V climbs past the fold-back and locks |
+| EN | in | CMOS | enables bias, core, ladder and buffer. The tank reaches 90 % of its swing within about 22 ns at ss_cold. The ladder holds the varactor gates at VSS until its start timer (about 250 ns at tt, 340 ns at ss_hot), then connects them to VCTRL, so the frequency follows VCTRL from then on. The tap filters are bypassed until about 700 ns after EN at tt (510 to 980 ns at the corners) |
+| VCTRL | in | 0.4 to 1.4 V working, 0 to 1.45 V allowed | varactor gates through a 160 ohm lvt transmission gate and res_high_po only, about 19.4 pF behind 0.45 kohm (each pair's Rb (Cc + Cv) near 10 ns) with no DC load, a pole that the loop filter's last capacitor must count. Frequency falls as VCTRL rises. The synthesizer must clamp VCTRL to 0 to 1.45 V, because above that the lowest-tap pair's oxide passes 1.98 V at ff devices, res and cap low, 125 C and 1.98 V, where the amplitude is largest. Each tap pin is filtered at about 27 kHz, so Kvco dips by the wells' share (3 to 4 %) for a few microseconds after a step. With a 1 kohm source, Kvco 100 ns after a step is still 7.5 to 11.8 % short (vctrl_step bench, pending). Below 0.4 V the curve folds back, but f at 0 V stays above 2.4835 GHz, so a loop that starts at 0 V climbs past the fold-back and locks |
 | B2 B1 B0 | in | CMOS | band code, 7 is the most capacitance (lowest frequency) |
 | TEST | in | CMOS | test mode: prescaler on |
 | LP, LN | analog | | tank nodes, to the lumped coil |
