@@ -60,8 +60,11 @@ Wall time on 8 cores:
    * - the same on 279a267, whose change to 47abde3 is the order of the project rows and the
        pending list's text (the same verdicts, and a values.csv with the same figures)
      - 44.8 min (2686 s)
+   * - the same on 337618a, whose change to 279a267 is in the documents, the datasheet's table
+       generator and its test, and the pending list (the same verdicts and figures)
+     - 40.4 min (2424 s)
 
-CI now takes about 45 minutes, over the 35 minute aim, and that figure stands in
+CI now takes 40 to 45 minutes, over the 35 minute aim, and that figure stands in
 ``signoff/pending``. In the last run the spec check of jacl took 41.4 minutes and its faults
 2.5 minutes, and the build, the tests and the drawn blocks the rest. The machine was busy
 until about 37 minutes into the spec check, with up to eight runs of signoff at once and four

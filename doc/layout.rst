@@ -188,8 +188,8 @@ their units are neither interleaved nor flanked by dummies.
   ring. A metal-2 rail over the row ties every diffusion and the ring to the tap, and every
   gate is contacted at both ends from a gate rail above and below the row. A metal-3 strap
   for each column takes the tap rails up to a tap bar over the pair.
-- The gate resistor is res_high_po at w = 0.35, drawn like the PCell, with one 2 um contact
-  slot in each head and RPM widened to 1.27 um. Its gate head is stacked up to the top
+- The gate resistor is res_high_po at w = 0.35 (l = 0.8 um for pair 1, 3.32 um for pairs 2
+  and 3), drawn like the PCell, with one 2 um contact slot in each head and RPM widened to 1.27 um. Its gate head is stacked up to the top
   plate. The stack's metal 3 keeps at least 1.34 um from the capm, which Magic asks of any
   metal 3 that is not the bottom plate.
 - A channel to the left of each pair carries its tap and VCTRL in metal 2 under both tank
@@ -223,8 +223,8 @@ Results
 ~~~~~~~
 
 The tables below were read from ``signoff run signoff/jacl_varactor.toml`` (SIGNOFF PASS) on
-the first drawing, with 12, 4 and 5 units a side. The pairs now have 14, 5 and 6. The last
-``.ci/run`` gives an area of 23588 um2, 1745 fF of wiring capacitance and a worst ratio of
+the first drawing, with 12, 4 and 5 units a side. The pairs now have 14, 5 and 6. The
+``.ci/run`` of 279a267 gives an area of 23588 um2, 1745 fF of wiring capacitance and a worst ratio of
 1.514 over the corners, again with SIGNOFF PASS. The block bench
 (``benches/varactor_block.sp``) holds the taps at 0.23, 0.87 and 1.14 V, drives a
 differential test current into TP and TN, and prints the differential capacitance between
