@@ -626,11 +626,12 @@ near the crossover. Both states now hold at least 73 degrees at the four corners
 Kvco dip after a control step set by the control input's pole
 --------------------------------------------------------------
 
-With the tap filters in, the VCTRL step bench gave a dip of 17.3 % at 0.4 V and 12.0 % at
-1.4 V at tt, and 12.5 % and 9.7 % at ff_cold, against 5 %. The wells follow the step through
+With the tap filters in, the VCTRL step bench (whole circuit with the core, varactor and bank
+extracted) gave a dip of 17.3 % at 0.4 V and 12.0 % at 1.4 V at tt, and 12.5 % and 9.7 % at
+ff_cold, against 5 %. The wells follow the step through
 Cv by only 3 to 4 %, as sized. Scratch runs at tt with every well held by an ideal 10 nF still
 read 14.7 % and 8.8 %, so most of the dip was the gates' lag. Pair 1's gates charged through
-Rb with about 23 ns, three times slower than pairs 2 and 3, and at 0.4 V pairs 2 and 3 pull
+Rb with about 23 ns, two to three times slower than pairs 2 and 3, and at 0.4 V pairs 2 and 3 pull
 against pair 1, so its lag counted 1.7 times.
 
 These causes were ruled out in the same scratch runs:
@@ -643,8 +644,9 @@ These causes were ruled out in the same scratch runs:
   and VL3 within 0.02 mV.
 
 Pair 1's Rb is now 1.55 kohm (res_high_po, l = 0.8 um), so every pair's Rb (Cc + Cv) is near
-8 to 10 ns. The dip fell to 8.4 % and 9.3 % at tt, and the lower Rb brought the phase noise
-at ss_hot from -113.7 to -114.2 dBc/Hz. What remains is one pole of about 31 ns, the bench's
+8 to 10 ns. The dip fell to 8.4 % and 9.3 % at tt (``signoff sim signoff/jacl.toml vctrl_step
+--corner tt``, extracted), and the lower Rb brought the phase-noise estimate at ss_hot from
+-113.7 to -114.2 dBc/Hz (model bench). What remains is one pole of about 31 ns, the bench's
 1 kohm source and the gates' Rb into about 19.4 pF, plus the wells' share. The row needs that
 pole under about 24 ns, which the source and the hold switch alone nearly use up, so it stays
 in signoff/pending. The three attempts are in doc/attempts (vctrl_step_dip).
@@ -653,8 +655,8 @@ Bias start slow at 1.62 V with fast passives and hot
 -----------------------------------------------------
 
 jacl_bias takes about 83 ns from EN to 90 % of its tail current at ss devices, res and cap
-low, 125 C and 1.62 V, against 50 ns. Scratch copies of the bias bench's EN case at that
-crossing, with the tail gate filter and its drive in place, show the current at 75 % within
+low, 125 C and 1.62 V, against 50 ns (bias bench, schematic). Scratch copies of the bias
+bench's EN case at that crossing, with the tail gate filter and its drive in place, show the current at 75 % within
 30 ns and then a creep of NB from 0.82 to 0.87 V over about 150 ns. The same crossing at 1.8 V
 starts in 28.9 ns, so the creep is a headroom effect. The supply-ramp case at ff devices with
 res and cap low, 125 C and 1.62 V creeps the same way (76.5 ns), with VCP at 0.58 V against
@@ -686,4 +688,5 @@ output. VB1 sits near 50 mV when hot, so 1 % is 0.5 mV, and the rest decayed thr
 100 kohm pin filter and CB over about 5 us. The bypass timer's resistor is now 345 um long
 instead of 265 um, which opens the bypass about 700 ns after EN at tt and 980 ns at ss_hot.
 The ramp case then settles in 709 ns at ss_hot and 461 ns at the crossing, and the EN case
-is unchanged (ladder bench, ``signoff sim signoff/jacl.toml ladder`` and the crossing run).
+is unchanged (ladder bench, schematic, ``signoff sim signoff/jacl.toml ladder`` and the
+crossing run).

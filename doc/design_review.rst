@@ -321,7 +321,7 @@ simulation.
      - Not taken. It buys 3 dB on an estimate that missed the tail term, for most of the power
        margin. Filters on each tap pin and on the tail gate (rows 37 and 39) cut the taps and
        the tail far more, and the ladder's current fell instead. The model bench gives
-       -114.2 dBc/Hz at ss_hot.
+       -114.2 dBc/Hz at ss_hot (run of 279a267).
      - phase_noise; power; the ladder rows at every corner
    * - 34
      - The changed ladder had not been run at the crossings, where the first ladder's VB1 margin
@@ -391,7 +391,8 @@ models and the recorded figures and ran no simulation. Rows 42 to 49 are that re
        59, 25 and 29 pF (near 25 Cv), bypassed by a switch until about 700 ns after EN at tt. The
        taps' own noise at 1 MHz at ss_hot fell from 37, 29 and 41 to 1.4, 2.7 and 2.8
        nV/sqrt(Hz), and the ladder's current could fall from 939 to 877 uA at tt.
-       The VCTRL step row is still missed (8.4 % and 9.3 % at tt): the wells take 3 to 4 %, and
+       The VCTRL step row is still missed (8.4 % and 9.3 % at tt, extracted, run of 279a267): the
+       wells take 3 to 4 %, and
        the rest is the control input's own pole (doc/attempts, vctrl_step_dip). Pair 1's Rb
        was cut to 1.55 kohm so that the pairs follow a step together.
      - phase_noise (the tap terms); vctrl_step; ladder_startup
@@ -410,7 +411,7 @@ models and the recorded figures and ran no simulation. Rows 42 to 49 are that re
      - low
      - The start-up bench now runs a second, settled copy of the circuit, started enabled,
        and takes the final amplitude from it (910 mV at ss_cold). t90 is 21.7 ns at ss_cold
-       on the filtered tail with its replica drive.
+       on the filtered tail with its replica drive (extracted, run of 279a267).
      - startup
    * - 42
      - A fixed 40 ns window for the tail gate's start-up drive does not wait for the

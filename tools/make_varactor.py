@@ -9,10 +9,10 @@ from pathlib import Path
 UNIT_W, UNIT_L, UNIT_NF = 20.0, 0.5, 8      # Q of 54 at 0.25 V gate to well, 38 at 0.5 V
 UNIT_CMAX = 88e-15                          # largest C of one unit, in accumulation
 MIM_DENSITY = 2.0e-15                       # F/um2 of cap_mim_m3_1
-# Rb lengths of res_high_po w=0.35 (4.3 and 1.55 kohm). Pair 1 carries three times the others'
-# Cc + Cv, so its shorter Rb keeps every pair's Rb (Cc + Cv) near 10 ns and the pairs follow a
-# control step together. With equal Rb, pair 1 lagged at 25 ns against pairs that pull the
-# other way at 0.4 V.
+# Rb lengths of res_high_po w=0.35 (1.55 and 4.3 kohm). Pair 1 carries 2.3 to 2.8 times the
+# others' Cc + Cv, so its shorter Rb keeps every pair's Rb (Cc + Cv) near 8 to 10 ns and the
+# pairs follow a control step together. With equal Rb, pair 1 lagged with about 23 ns against
+# pairs that pull the other way at 0.4 V.
 GATE_RESISTOR_L = {1: 0.8, 2: 3.32, 3: 3.32}
 
 # tap, units per side, coupling over the pair's largest C, reason
