@@ -37,7 +37,10 @@ Ports
      - in
      - CMOS
      - enables bias, core, ladder and buffer. The tank reaches 90 % of its swing within about 22 ns,
-       and VCTRL reaches the varactor gates 180 to 340 ns after EN
+       and VCTRL reaches the varactor gates 180 to 340 ns after EN. Raise EN only once VDD is
+       within its range. With EN tied high through a supply ramp of 1 us or longer the start-up
+       fails, because the tail current then comes up through the tail gate filter's 10 us time
+       constant
    * - VCTRL
      - in
      - 0.4 to 1.4 V working, 0 to 1.45 V allowed
@@ -209,7 +212,8 @@ then connects them to VCTRL. Its tap filters stay bypassed until its second time
 code 0, and the largest varactor gate-to-well voltage is 1.47 V at ss_cold, 1.68 V at tt,
 1.59 V at ff_cold and 1.81 V at ss_hot, against 1.98 V. With EN tied high while VDD ramps in
 100 ns, the taps are within 1 % after 230 to 710 ns at the corners (ladder bench,
-ramp_settle_ns).
+ramp_settle_ns). With EN tied high, a slower supply ramp fails the start-up above, so EN must
+rise after VDD.
 
 .. image:: startup.png
 
@@ -264,12 +268,12 @@ Each block's shortest bench was also run at the crossings of the specification's
 (doc/crossings.rst, ``make crossings`` on commit 279a267, with the core, varactor and bank
 extracted and the other blocks from their schematics). Every block works there. jacl_bias
 takes 82.9 ns to start at ss devices with res and cap low, 125 C and 1.62 V, and 76.5 ns after
-a supply ramp at ff devices with res and cap low, 125 C and 1.62 V, against the 50 ns that
-bias_startup holds at the corners (pending). The normal bench draws 16.0 mW at ff devices,
+a 100 ns supply ramp at ff devices with res and cap low, 125 C and 1.62 V, against the 50 ns
+that bias_startup holds at the corners (pending). The normal bench draws 16.0 mW at ff devices,
 125 C and 1.62 V, where no limit applies because power is held at tt. The tank reaches 90 %
 of its swing within 22.9 ns at every crossing, and the largest varactor oxide from EN is
 1.89 V (ss devices, res and cap low, 125 C, 1.62 V). The ladder's taps are within 1 % 410 to
-540 ns after EN and 350 to 460 ns after a supply ramp, and its smallest loop margin is
+540 ns after EN and 350 to 460 ns after a 100 ns supply ramp, and its smallest loop margin is
 66.4 deg (VB1, 125 C and 1.62 V).
 
 Limitations
@@ -285,7 +289,7 @@ Limitations
   off 2.442 GHz, that is more than the tuning range holds. The trim must be repeated at the
   operating temperature.
 - jacl_bias takes 83 ns to start at ss devices with res and cap low, 125 C and 1.62 V, and
-  77 ns after a supply ramp at ff devices with res and cap low, 125 C and 1.62 V
+  77 ns after a 100 ns supply ramp at ff devices with res and cap low, 125 C and 1.62 V
   (doc/crossings.rst), against the 50 ns held at the corners.
 - The phase noise is a model estimate. The tail's noise near twice the carrier, which the
   switching pairs turn into phase noise, is left out of it (doc/design_notes.rst).

@@ -485,3 +485,9 @@ models and the recorded figures and ran no simulation. Rows 42 to 49 are that re
        mismatch samples and frozen runs step only the codes that the trim search needs, and
        the drawn blocks' sign-off runs beside the whole macro's.
      - CI wall time in doc/ci.rst
+   * - 50
+     - EN tied high through a 1 us or slower supply ramp: the tail current follows its 10 us
+       gate filter; the tank starts tens of microseconds late.
+     - low
+     - Documented: raise EN after VDD.
+     - none (benches ramp in 100 ns)

@@ -137,7 +137,7 @@ bench at one corner is `make bench BENCH=trim CORNER=ss_cold`.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for analog and logic |
-| EN | in | CMOS | enables bias, core, ladder and buffer. The tank reaches 90 % of its swing within about 22 ns at ss_cold (start-up bench, extracted, sign-off run of 279a267). The ladder holds the varactor gates at VSS until its start timer (about 250 ns at tt, 340 ns at ss_hot), then connects them to VCTRL, so the frequency follows VCTRL from then on. The tap filters are bypassed until about 700 ns after EN at tt (510 to 980 ns at the corners, ladder bench, schematic, same run) |
+| EN | in | CMOS | enables bias, core, ladder and buffer. The tank reaches 90 % of its swing within about 22 ns at ss_cold (start-up bench, extracted, sign-off run of 279a267). The ladder holds the varactor gates at VSS until its start timer (about 250 ns at tt, 340 ns at ss_hot), then connects them to VCTRL, so the frequency follows VCTRL from then on. The tap filters are bypassed until about 700 ns after EN at tt (510 to 980 ns at the corners, ladder bench, schematic, same run). Raise EN only once VDD is within its range. With EN tied high through a supply ramp of 1 us or longer the start-up fails, because the tail current then comes up through the tail gate filter's 10 us time constant. |
 | VCTRL | in | 0.4 to 1.4 V working, 0 to 1.45 V allowed | varactor gates through a 160 ohm lvt transmission gate and res_high_po only, about 19.4 pF behind 0.45 kohm (each pair's Rb (Cc + Cv) near 10 ns) with no DC load, a pole that the loop filter's last capacitor must count. Frequency falls as VCTRL rises. The synthesizer must clamp VCTRL to 0 to 1.45 V, because above that the lowest-tap pair's oxide passes 1.98 V at ff devices, res and cap low, 125 C and 1.98 V, where the amplitude is largest. Each tap pin is filtered at about 27 kHz, so Kvco dips by the wells' share (3 to 4 %) for a few microseconds after a step. With a 1 kohm source, Kvco 100 ns after a step is still 7.5 to 11.8 % short (VCTRL step bench, extracted, same run, pending). Below 0.4 V the curve folds back, but f at 0 V stays above 2.4835 GHz, so a loop that starts at 0 V climbs past the fold-back and locks |
 | B2 B1 B0 | in | CMOS | band code, 7 is the most capacitance (lowest frequency) |
 | TEST | in | CMOS | test mode: prescaler on |
