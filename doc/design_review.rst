@@ -486,8 +486,8 @@ models and the recorded figures and ran no simulation. Rows 42 to 49 are that re
        the drawn blocks' sign-off runs beside the whole macro's.
      - CI wall time in doc/ci.rst
    * - 50
-     - EN tied high through a 1 us or slower supply ramp: the tail current follows its 10 us
-       gate filter; the tank starts tens of microseconds late.
+     - A supply ramp of 1 us or more with EN tied high lets the tail current follow its 10 us
+       gate filter, and the tank starts tens of microseconds late.
      - low
-     - Documented: raise EN after VDD.
-     - none (benches ramp in 100 ns)
+     - EN must rise after VDD (datasheet).
+     - no slow-ramp bench
